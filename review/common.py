@@ -1,0 +1,116 @@
+"""Folders, netlists and tables shared by the design-review runs."""
+
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from appdrop.ngspice import CORNERS, OSDI, header, pdk_root
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+BUILD = ROOT / "build" / "review"
+PLOTS = ROOT / "doc" / "plots"
+
+LEAF_CELLS = ("input_switch", "preamp", "strongarm", "trim_array", "sr_latch", "bias")
+OPTIONS = ".options method=gear reltol=1e-4"
+
+# ngspice processes at once, shared machine
+WORKERS = 2
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def corner_temp(corner):
+    return CORNERS[corner][2]
+
+
+def corner_vdd(corner):
+    return CORNERS[corner][1]
+
+
+def leaf_netlist(path):
+    """The leaf cells in one file, as the slice benches include them."""
+    text = [(CELLS / f"{cell}.spice").read_text() for cell in LEAF_CELLS]
+    Path(path).write_text("\n".join(text))
+    return Path(path)
+
+
+def header_file(path, corner, params=None):
+    lines = [header(corner).rstrip(), OPTIONS]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def spice_init(folder):
+    """The .spiceinit that appdrop.ngspice.run writes, for runs through the shared library."""
+    osdi = pdk_root() / OSDI
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi}/{file}" for file in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def read_wrdata(path):
+    """{vector name: array} from a file written by wrdata with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} values under {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: value not finite")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def run_commands(commands, logs):
+    """Run shell commands as separate processes, WORKERS at once; returns the failed ones."""
+    waiting = list(zip(commands, logs))
+    running, failed = [], []
+    while waiting or running:
+        while waiting and len(running) < WORKERS:
+            command, log = waiting.pop(0)
+            Path(log).parent.mkdir(parents=True, exist_ok=True)
+            handle = open(log, "w")
+            process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+            running.append((process, handle, command))
+        time.sleep(1)
+        for entry in list(running):
+            process, handle, command = entry
+            if process.poll() is not None:
+                handle.close()
+                running.remove(entry)
+                if process.returncode:
+                    failed.append(" ".join(command))
+    return failed
+
+
+def table(columns, rows):
+    """Plain text table, one row a line, columns right-aligned."""
+    cells = [list(columns)] + [[str(value) for value in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(columns))]
+    lines = ["  ".join(value.rjust(width) for value, width in zip(row, widths)) for row in cells]
+    lines.insert(1, "  ".join("-" * width for width in widths))
+    return "\n".join(lines)
+
+
+def report(name, text):
+    """Print a run's result and keep it beside the run folders."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / f"{name}.txt").write_text(text + "\n")
+    print(text)
+
+
+def python():
+    return sys.executable or "python3"

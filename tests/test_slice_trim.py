@@ -1,0 +1,71 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from appdrop.slice_trim import BISECTIONS, SPAN_V, SearchError, bisect_threshold, trim_search
+
+RESOLUTION = 2 * SPAN_V / 2**BISECTIONS
+
+
+def comparator(threshold):
+    return lambda level: level > threshold
+
+
+@pytest.mark.parametrize("threshold", [3.1e-3, -3.1e-3, 17.3e-3, -0.2e-3])
+def test_bisection_finds_threshold(threshold):
+    found = bisect_threshold(comparator(threshold), -SPAN_V, SPAN_V)
+    assert abs(found - threshold) <= RESOLUTION / 2
+
+
+def test_bisection_keeps_sign():
+    assert bisect_threshold(comparator(5e-3), -SPAN_V, SPAN_V) > 4.5e-3
+    assert bisect_threshold(comparator(-5e-3), -SPAN_V, SPAN_V) < -4.5e-3
+
+
+@pytest.mark.parametrize("threshold", [SPAN_V * 1.5, -SPAN_V * 1.5])
+def test_bisection_outside_span_fails(threshold):
+    with pytest.raises(SearchError):
+        bisect_threshold(comparator(threshold), -SPAN_V, SPAN_V)
+
+
+def test_bisection_stuck_output_fails():
+    with pytest.raises(SearchError):
+        bisect_threshold(lambda level: True, -SPAN_V, SPAN_V)
+    with pytest.raises(SearchError):
+        bisect_threshold(lambda level: False, -SPAN_V, SPAN_V)
+
+
+def slice_model(offset, step):
+    """Threshold against the tap at a code in calibration, with the half step lowering it."""
+    return lambda code: offset + (code - 8) * step - step / 2 < 0
+
+
+@pytest.mark.parametrize("offset, step, expected", [
+    (0.0, 3e-3, 8), (-2.2e-3, 3e-3, 9), (2.0e-3, 3e-3, 7), (-10e-3, 3e-3, 11), (6.8e-3, 3e-3, 6),
+    (-40e-3, 3e-3, 15), (40e-3, 3e-3, 0),
+])
+def test_search_known_codes(offset, step, expected):
+    assert trim_search(slice_model(offset, step)) == expected
+
+
+@pytest.mark.parametrize("offset", [-20e-3, -7.3e-3, -1.1e-3, 0.4e-3, 4.9e-3, 14e-3])
+def test_search_residual_within_half_step(offset):
+    step = 3e-3
+    code = trim_search(slice_model(offset, step))
+    assert -step / 2 <= offset + (code - 8) * step < step / 2
+
+
+def test_search_order_of_trials():
+    tried = []
+    trim_search(lambda code: tried.append(code) or code < 5)
+    assert tried == [8, 4, 6, 5]
+
+
+def test_bench_without_environment_fails():
+    done = subprocess.run([sys.executable, "-m", "appdrop.slice_trim"], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"}, cwd=Path(__file__).parent.parent)
+    assert done.returncode != 0
+    assert "signoff environment" in done.stderr
+    assert "offset_mv" not in done.stdout
