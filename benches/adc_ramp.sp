@@ -23,11 +23,8 @@ rclock clksrc clk 50
 vsrc vsrc 0 pwl 0 {vrefl-lsb/2} {start} {vrefl-lsb/2} {stop} {vrefh+lsb/2}
 rsrc vsrc vin 200
 
-xadc vin vrefh vrefl clk vss
-+ vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss
-+ vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss
-+ vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss
-+ vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd vss vss vss vdd
+* trims at 1000, cal low
+xadc vin vrefh vrefl clk vss vss vss vss vdd
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + b4 b3 b2 b1 b0 vdd vss appdrop
 

@@ -2,113 +2,113 @@ encoder_codes: thermometer codes 0..31..0 through the encoder and its register
 
 .include cells/encoder.spice
 
-.param period=2n lead=0.7n first=1n rdrive=1.5k
-.param tstop={first + 64*period}
+.param period=2n lead=0.7n edge0=1n rdrive=1.5k
+.param tstop={edge0 + 64*period}
 .csparam period={period}
 .csparam lead={lead}
-.csparam first={first}
+.csparam edge0={edge0}
 .csparam tstop={tstop}
 .csparam vhalf={vdd/2}
 
 vsup vdd 0 {vdd}
 
-* clock, rising edge n at first + n*period
-vclk clk_src 0 pulse(0 {vdd} {first - 25p} 50p 50p {period/2 - 50p} {period})
+* clock, rising edge n at edge0 + n*period
+vclk clk_src 0 pulse(0 {vdd} {edge0 - 25p} 50p 50p {period/2 - 50p} {period})
 rclk clk_src clk 50
 
 * t_k is high while the code is k or more, with the code stepping up from 0 to 31 and back.
 * The series resistor stands for the latch output stage and the capacitor for its wire.
-vt1 t1_src 0 pulse(0 {vdd} {first + 1*period - lead - 25p} 50p 50p {62*period - 50p} {2*tstop})
+vt1 t1_src 0 pulse(0 {vdd} {edge0 + 1*period - lead - 25p} 50p 50p {62*period - 50p} {2*tstop})
 rt1 t1_src t1 {rdrive}
 ct1 t1 0 10f
-vt2 t2_src 0 pulse(0 {vdd} {first + 2*period - lead - 25p} 50p 50p {60*period - 50p} {2*tstop})
+vt2 t2_src 0 pulse(0 {vdd} {edge0 + 2*period - lead - 25p} 50p 50p {60*period - 50p} {2*tstop})
 rt2 t2_src t2 {rdrive}
 ct2 t2 0 10f
-vt3 t3_src 0 pulse(0 {vdd} {first + 3*period - lead - 25p} 50p 50p {58*period - 50p} {2*tstop})
+vt3 t3_src 0 pulse(0 {vdd} {edge0 + 3*period - lead - 25p} 50p 50p {58*period - 50p} {2*tstop})
 rt3 t3_src t3 {rdrive}
 ct3 t3 0 10f
-vt4 t4_src 0 pulse(0 {vdd} {first + 4*period - lead - 25p} 50p 50p {56*period - 50p} {2*tstop})
+vt4 t4_src 0 pulse(0 {vdd} {edge0 + 4*period - lead - 25p} 50p 50p {56*period - 50p} {2*tstop})
 rt4 t4_src t4 {rdrive}
 ct4 t4 0 10f
-vt5 t5_src 0 pulse(0 {vdd} {first + 5*period - lead - 25p} 50p 50p {54*period - 50p} {2*tstop})
+vt5 t5_src 0 pulse(0 {vdd} {edge0 + 5*period - lead - 25p} 50p 50p {54*period - 50p} {2*tstop})
 rt5 t5_src t5 {rdrive}
 ct5 t5 0 10f
-vt6 t6_src 0 pulse(0 {vdd} {first + 6*period - lead - 25p} 50p 50p {52*period - 50p} {2*tstop})
+vt6 t6_src 0 pulse(0 {vdd} {edge0 + 6*period - lead - 25p} 50p 50p {52*period - 50p} {2*tstop})
 rt6 t6_src t6 {rdrive}
 ct6 t6 0 10f
-vt7 t7_src 0 pulse(0 {vdd} {first + 7*period - lead - 25p} 50p 50p {50*period - 50p} {2*tstop})
+vt7 t7_src 0 pulse(0 {vdd} {edge0 + 7*period - lead - 25p} 50p 50p {50*period - 50p} {2*tstop})
 rt7 t7_src t7 {rdrive}
 ct7 t7 0 10f
-vt8 t8_src 0 pulse(0 {vdd} {first + 8*period - lead - 25p} 50p 50p {48*period - 50p} {2*tstop})
+vt8 t8_src 0 pulse(0 {vdd} {edge0 + 8*period - lead - 25p} 50p 50p {48*period - 50p} {2*tstop})
 rt8 t8_src t8 {rdrive}
 ct8 t8 0 10f
-vt9 t9_src 0 pulse(0 {vdd} {first + 9*period - lead - 25p} 50p 50p {46*period - 50p} {2*tstop})
+vt9 t9_src 0 pulse(0 {vdd} {edge0 + 9*period - lead - 25p} 50p 50p {46*period - 50p} {2*tstop})
 rt9 t9_src t9 {rdrive}
 ct9 t9 0 10f
-vt10 t10_src 0 pulse(0 {vdd} {first + 10*period - lead - 25p} 50p 50p {44*period - 50p} {2*tstop})
+vt10 t10_src 0 pulse(0 {vdd} {edge0 + 10*period - lead - 25p} 50p 50p {44*period - 50p} {2*tstop})
 rt10 t10_src t10 {rdrive}
 ct10 t10 0 10f
-vt11 t11_src 0 pulse(0 {vdd} {first + 11*period - lead - 25p} 50p 50p {42*period - 50p} {2*tstop})
+vt11 t11_src 0 pulse(0 {vdd} {edge0 + 11*period - lead - 25p} 50p 50p {42*period - 50p} {2*tstop})
 rt11 t11_src t11 {rdrive}
 ct11 t11 0 10f
-vt12 t12_src 0 pulse(0 {vdd} {first + 12*period - lead - 25p} 50p 50p {40*period - 50p} {2*tstop})
+vt12 t12_src 0 pulse(0 {vdd} {edge0 + 12*period - lead - 25p} 50p 50p {40*period - 50p} {2*tstop})
 rt12 t12_src t12 {rdrive}
 ct12 t12 0 10f
-vt13 t13_src 0 pulse(0 {vdd} {first + 13*period - lead - 25p} 50p 50p {38*period - 50p} {2*tstop})
+vt13 t13_src 0 pulse(0 {vdd} {edge0 + 13*period - lead - 25p} 50p 50p {38*period - 50p} {2*tstop})
 rt13 t13_src t13 {rdrive}
 ct13 t13 0 10f
-vt14 t14_src 0 pulse(0 {vdd} {first + 14*period - lead - 25p} 50p 50p {36*period - 50p} {2*tstop})
+vt14 t14_src 0 pulse(0 {vdd} {edge0 + 14*period - lead - 25p} 50p 50p {36*period - 50p} {2*tstop})
 rt14 t14_src t14 {rdrive}
 ct14 t14 0 10f
-vt15 t15_src 0 pulse(0 {vdd} {first + 15*period - lead - 25p} 50p 50p {34*period - 50p} {2*tstop})
+vt15 t15_src 0 pulse(0 {vdd} {edge0 + 15*period - lead - 25p} 50p 50p {34*period - 50p} {2*tstop})
 rt15 t15_src t15 {rdrive}
 ct15 t15 0 10f
-vt16 t16_src 0 pulse(0 {vdd} {first + 16*period - lead - 25p} 50p 50p {32*period - 50p} {2*tstop})
+vt16 t16_src 0 pulse(0 {vdd} {edge0 + 16*period - lead - 25p} 50p 50p {32*period - 50p} {2*tstop})
 rt16 t16_src t16 {rdrive}
 ct16 t16 0 10f
-vt17 t17_src 0 pulse(0 {vdd} {first + 17*period - lead - 25p} 50p 50p {30*period - 50p} {2*tstop})
+vt17 t17_src 0 pulse(0 {vdd} {edge0 + 17*period - lead - 25p} 50p 50p {30*period - 50p} {2*tstop})
 rt17 t17_src t17 {rdrive}
 ct17 t17 0 10f
-vt18 t18_src 0 pulse(0 {vdd} {first + 18*period - lead - 25p} 50p 50p {28*period - 50p} {2*tstop})
+vt18 t18_src 0 pulse(0 {vdd} {edge0 + 18*period - lead - 25p} 50p 50p {28*period - 50p} {2*tstop})
 rt18 t18_src t18 {rdrive}
 ct18 t18 0 10f
-vt19 t19_src 0 pulse(0 {vdd} {first + 19*period - lead - 25p} 50p 50p {26*period - 50p} {2*tstop})
+vt19 t19_src 0 pulse(0 {vdd} {edge0 + 19*period - lead - 25p} 50p 50p {26*period - 50p} {2*tstop})
 rt19 t19_src t19 {rdrive}
 ct19 t19 0 10f
-vt20 t20_src 0 pulse(0 {vdd} {first + 20*period - lead - 25p} 50p 50p {24*period - 50p} {2*tstop})
+vt20 t20_src 0 pulse(0 {vdd} {edge0 + 20*period - lead - 25p} 50p 50p {24*period - 50p} {2*tstop})
 rt20 t20_src t20 {rdrive}
 ct20 t20 0 10f
-vt21 t21_src 0 pulse(0 {vdd} {first + 21*period - lead - 25p} 50p 50p {22*period - 50p} {2*tstop})
+vt21 t21_src 0 pulse(0 {vdd} {edge0 + 21*period - lead - 25p} 50p 50p {22*period - 50p} {2*tstop})
 rt21 t21_src t21 {rdrive}
 ct21 t21 0 10f
-vt22 t22_src 0 pulse(0 {vdd} {first + 22*period - lead - 25p} 50p 50p {20*period - 50p} {2*tstop})
+vt22 t22_src 0 pulse(0 {vdd} {edge0 + 22*period - lead - 25p} 50p 50p {20*period - 50p} {2*tstop})
 rt22 t22_src t22 {rdrive}
 ct22 t22 0 10f
-vt23 t23_src 0 pulse(0 {vdd} {first + 23*period - lead - 25p} 50p 50p {18*period - 50p} {2*tstop})
+vt23 t23_src 0 pulse(0 {vdd} {edge0 + 23*period - lead - 25p} 50p 50p {18*period - 50p} {2*tstop})
 rt23 t23_src t23 {rdrive}
 ct23 t23 0 10f
-vt24 t24_src 0 pulse(0 {vdd} {first + 24*period - lead - 25p} 50p 50p {16*period - 50p} {2*tstop})
+vt24 t24_src 0 pulse(0 {vdd} {edge0 + 24*period - lead - 25p} 50p 50p {16*period - 50p} {2*tstop})
 rt24 t24_src t24 {rdrive}
 ct24 t24 0 10f
-vt25 t25_src 0 pulse(0 {vdd} {first + 25*period - lead - 25p} 50p 50p {14*period - 50p} {2*tstop})
+vt25 t25_src 0 pulse(0 {vdd} {edge0 + 25*period - lead - 25p} 50p 50p {14*period - 50p} {2*tstop})
 rt25 t25_src t25 {rdrive}
 ct25 t25 0 10f
-vt26 t26_src 0 pulse(0 {vdd} {first + 26*period - lead - 25p} 50p 50p {12*period - 50p} {2*tstop})
+vt26 t26_src 0 pulse(0 {vdd} {edge0 + 26*period - lead - 25p} 50p 50p {12*period - 50p} {2*tstop})
 rt26 t26_src t26 {rdrive}
 ct26 t26 0 10f
-vt27 t27_src 0 pulse(0 {vdd} {first + 27*period - lead - 25p} 50p 50p {10*period - 50p} {2*tstop})
+vt27 t27_src 0 pulse(0 {vdd} {edge0 + 27*period - lead - 25p} 50p 50p {10*period - 50p} {2*tstop})
 rt27 t27_src t27 {rdrive}
 ct27 t27 0 10f
-vt28 t28_src 0 pulse(0 {vdd} {first + 28*period - lead - 25p} 50p 50p {8*period - 50p} {2*tstop})
+vt28 t28_src 0 pulse(0 {vdd} {edge0 + 28*period - lead - 25p} 50p 50p {8*period - 50p} {2*tstop})
 rt28 t28_src t28 {rdrive}
 ct28 t28 0 10f
-vt29 t29_src 0 pulse(0 {vdd} {first + 29*period - lead - 25p} 50p 50p {6*period - 50p} {2*tstop})
+vt29 t29_src 0 pulse(0 {vdd} {edge0 + 29*period - lead - 25p} 50p 50p {6*period - 50p} {2*tstop})
 rt29 t29_src t29 {rdrive}
 ct29 t29 0 10f
-vt30 t30_src 0 pulse(0 {vdd} {first + 30*period - lead - 25p} 50p 50p {4*period - 50p} {2*tstop})
+vt30 t30_src 0 pulse(0 {vdd} {edge0 + 30*period - lead - 25p} 50p 50p {4*period - 50p} {2*tstop})
 rt30 t30_src t30 {rdrive}
 ct30 t30 0 10f
-vt31 t31_src 0 pulse(0 {vdd} {first + 31*period - lead - 25p} 50p 50p {2*period - 50p} {2*tstop})
+vt31 t31_src 0 pulse(0 {vdd} {edge0 + 31*period - lead - 25p} 50p 50p {2*period - 50p} {2*tstop})
 rt31 t31_src t31 {rdrive}
 ct31 t31 0 10f
 
@@ -129,18 +129,19 @@ run
 let errors = 0
 let worst = 0
 let last = length(time) - 1
+let n = 0
 if time[last] lt tstop - 1p
   let errors = 64
+  let n = 64
 end
 
-let n = 0
 while n lt 64
   if n lt 32
     let code = n
   else
     let code = 63 - n
   end
-  let edge = first + n*period
+  let edge = edge0 + n*period
 
   * register output read half a period after its edge, stable over 200 ps
   let window = (time gt edge + period/2 - 100p) * (time lt edge + period/2 + 100p)
@@ -155,11 +156,9 @@ while n lt 64
     let wrong = wrong + 1 - right
     let bit = bit + 1
   end
-  if wrong gt 0
-    let errors = errors + 1
-  end
 
-  * delay from the changing input to the last register input that settles
+  * delay from the changing input to the last register input that settles,
+  * where an input that never switched makes the code wrong
   let changed = 0
   if n gt 0 and n lt 32
     let changed = n
@@ -174,6 +173,9 @@ while n lt 64
       let crossing = vecmax(before * (v(t$input) lt vhalf) * time)
     else
       let crossing = vecmax(before * (v(t$input) gt vhalf) * time)
+    end
+    if crossing gt edge - 10p
+      let wrong = wrong + 1
     end
     let settled = crossing
     let bit = 0
@@ -190,6 +192,9 @@ while n lt 64
     if settled - crossing gt worst
       let worst = settled - crossing
     end
+  end
+  if wrong gt 0
+    let errors = errors + 1
   end
   let n = n + 1
 end

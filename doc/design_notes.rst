@@ -60,3 +60,12 @@ The shared ngspice library reads no .spiceinit
 slice_trim runs its search through libngspice, which loaded none of the OSDI device models and stopped
 at the first PSP transistor. The lines of the .spiceinit that the run was given are now replayed as
 commands before the deck is read.
+
+Subcircuits of more than 100 ports
+----------------------------------
+The first converter top carried all 124 trim bits as ports (167 in all), and its ramp gave one code for
+every input with the supply drawing 3 nA. ngspice 45 expands a subcircuit of more than 100 ports wrongly:
+a two-port resistor inside a 101-port subcircuit drew no current from its supply, and the expanded
+netlist showed the supply node renamed. The top now takes one shared trim code (trim0 to trim3), which is
+all that the first release needs with the trims held at 1000. Per-slice trims arrive with the calibration
+controller, which will have to drive them inside the top or through banks of at most 100 ports.

@@ -1,5 +1,6 @@
 """Folders, netlists and tables shared by the design-review runs."""
 
+import hashlib
 import subprocess
 import sys
 import time
@@ -34,6 +35,14 @@ def corner_temp(corner):
 
 def corner_vdd(corner):
     return CORNERS[corner][1]
+
+
+def cells_fingerprint(cells=LEAF_CELLS + ("ladder", "slice")):
+    """Short hash of the cell files, so that results from different versions of a cell are never mixed."""
+    digest = hashlib.sha256()
+    for cell in cells:
+        digest.update((CELLS / f"{cell}.spice").read_bytes())
+    return digest.hexdigest()[:12]
 
 
 def leaf_netlist(path):
@@ -107,6 +116,7 @@ def table(columns, rows):
 
 def report(name, text):
     """Print a run's result and keep it beside the run folders."""
+    text = f"cells {cells_fingerprint()}\n{text}"
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / f"{name}.txt").write_text(text + "\n")
     print(text)
@@ -114,3 +124,38 @@ def report(name, text):
 
 def python():
     return sys.executable or "python3"
+
+
+TAPS = 31
+VREF_LOW = 0.65
+VREF_HIGH = 1.05
+
+# trim 1000 on every slice, cal low
+TRIM_MID = "vss vss vss vdd"
+
+
+def tap_level(index):
+    return VREF_LOW + index * (VREF_HIGH - VREF_LOW) / (TAPS + 1)
+
+
+def converter_core():
+    """Ladder, bias and the 31 slices on the bus vin and the clock clk, with the top's wire loads.
+
+    The clock buffer is left out, so clk must be driven by the bench.
+    """
+    taps = " ".join(f"tap{index}" for index in range(1, TAPS + 1))
+    lines = [f".include {CELLS}/{cell}.spice" for cell in LEAF_CELLS + ("ladder", "slice")]
+    lines += ["vsup vdd 0 {vdd}",
+              "vground vss 0 0",
+              f"vhigh highsrc 0 {VREF_HIGH}",
+              "rhigh highsrc vrefh 1",
+              f"vlow lowsrc 0 {VREF_LOW}",
+              "rlow lowsrc vrefl 1",
+              f"xladder vrefh vrefl {taps} vss ladder",
+              "xbias vbias vdd vss bias"]
+    lines += [f"xslice{index} vin tap{index} clk vbias vss {TRIM_MID} t{index} vdd vss slice"
+              for index in range(1, TAPS + 1)]
+    lines += ["cbus vin vss 106f", "cspine clk vss 106f", "cvbias vbias vss 100f"]
+    lines += [f"ctap{index} tap{index} vss 4f" for index in range(1, TAPS + 1)]
+    lines += [f"ct{index} t{index} vss 5f" for index in range(1, TAPS + 1)]
+    return lines

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from appdrop.shared_spice import Spice, SpiceError
-from appdrop.slice_trim import BITS, DECK, SPAN_V, SearchError, SliceBench, bisect_threshold
-from review.common import (BUILD, CELLS, PLOTS, corner_vdd, header_file, leaf_netlist, python, report, run_commands,
+from appdrop.slice_trim import BITS, DECK, SearchError, SliceBench, bisect_threshold
+from review.common import (BUILD, CELLS, PLOTS, cells_fingerprint, corner_vdd, header_file, leaf_netlist, python, report, run_commands,
                            spice_init, table)
 
 CORNERS = ("ss_cold", "ff_cold", "tt")
@@ -19,8 +19,13 @@ TAPS = (0.6625, 1.0375)
 CODES = range(1 << BITS)
 CAL_CODES = (7, 8, 9)
 
-# 11 halvings of the +-40 mV span resolve 0.04 mV, a hundredth of a step
-BISECTIONS = 11
+# 12 halvings of +-90 mV resolve 0.04 mV, a hundredth of a step
+SPAN = 0.090
+BISECTIONS = 12
+
+# The first decision is made at trial + KICK, which sets the latch's state before the decisions that count.
+KICK = 0.030
+PREVIOUS = ("low", "high")
 
 STEP_MIN = 2.2e-3
 STEP_MAX = 4.6e-3
@@ -66,11 +71,16 @@ def split_slice():
 
 
 def split_deck():
-    """slice_trim's deck with the split slice: calswitch drives the input switch, calon the trim array."""
+    """slice_trim's deck with the split slice: the input switch stays closed and calon drives the trim array.
+
+    The input is moved by kick during the first of the three decisions only.
+    """
     replacements = (
         (".include {root}/cells/slice.spice", ".include {split}"),
-        (".param trial=0 calon=0", ".param calswitch=0 trial=0 calon=0"),
-        ("vcal cal 0 {{calon*vdd}}", "vcal cal 0 {{calswitch*vdd}}\nvcaltrim caltrim 0 {{calon*vdd}}"),
+        (".param trial=0 calon=0", ".param kick=0 trial=0 calon=0"),
+        ("vinsrc insrc 0 {{vtap+trial}}",
+         "vinsrc insrc 0 pwl(0 {{vtap+trial+kick}} 1.9n {{vtap+trial+kick}} 2n {{vtap+trial}})"),
+        ("vcal cal 0 {{calon*vdd}}", "vcal cal 0 0\nvcaltrim caltrim 0 {{calon*vdd}}"),
         ("xslice vin tap clk vbias cal trim0 trim1 trim2 trim3 t vdd vss slice",
          "xslice vin tap clk vbias cal caltrim trim0 trim1 trim2 trim3 t vdd vss slice_calsplit"),
     )
@@ -83,8 +93,7 @@ def split_deck():
 
 
 class CalSplitBench(SliceBench):
-    """SliceBench on the split slice. decide(cal=True) switches in the half-step unit only, unless
-    the input switch is put in cal mode too with calibration_mode(True)."""
+    """SliceBench on the split slice. decide(cal=True) switches in the half-step unit only."""
 
     def __init__(self, folder, header, netlist, vdd):
         self.vdd = vdd
@@ -96,11 +105,11 @@ class CalSplitBench(SliceBench):
         self.spice.command(f"source {deck}")
         self.trials = 0
 
-    def calibration_mode(self, on):
-        self.spice.command(f"alterparam calswitch={int(on)}")
-
-    def threshold(self, code, cal=False):
-        return bisect_threshold(lambda trial: self.decide(trial, code, cal=cal), -SPAN_V, SPAN_V, BISECTIONS)
+    def threshold(self, code, cal=False, previous=None):
+        """Threshold after a first decision forced low or high (previous), or left to the latch's start-up state."""
+        kick = {None: 0.0, "low": -KICK, "high": KICK}[previous]
+        self.spice.command(f"alterparam kick={kick}")
+        return bisect_threshold(lambda trial: self.decide(trial, code, cal=cal), -SPAN, SPAN, BISECTIONS)
 
 
 def case_name(corner, tap):
@@ -116,16 +125,14 @@ def measure_case(corner, tap):
     netlist = leaf_netlist(folder / "leaf_cells.spice")
     bench = CalSplitBench(folder, header, netlist, corner_vdd(corner))
 
-    thresholds = [bench.threshold(code) for code in CODES]
-    cal_thresholds = [bench.threshold(code, cal=True) for code in CAL_CODES]
-
-    # cal mode as the controller sees it: the slice's own tap on both inputs
-    bench.calibration_mode(True)
-    cal_decisions = [bench.decide(0.0, code, cal=True) for code in CAL_CODES]
-    bench.calibration_mode(False)
-
-    result = {"corner": corner, "tap": tap, "thresholds": thresholds, "cal_codes": list(CAL_CODES),
-              "cal_thresholds": cal_thresholds, "cal_decisions": cal_decisions, "transients": bench.trials}
+    # The slice repeats its last decision within a few mV, so each threshold is taken from both sides.
+    result = {"corner": corner, "tap": tap, "cells": cells_fingerprint(), "cal_codes": list(CAL_CODES)}
+    for previous in PREVIOUS:
+        result[f"after_{previous}"] = [bench.threshold(code, previous=previous) for code in CODES]
+        result[f"cal_after_{previous}"] = [bench.threshold(code, cal=True, previous=previous) for code in CAL_CODES]
+    result["transients"] = bench.trials
+    if result["cells"] != cells_fingerprint():
+        raise SearchError("a cell file changed during the run")
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
 
 
@@ -136,56 +143,64 @@ def load(corner, tap):
     return json.loads(path.read_text())
 
 
+def centre(result, key="after"):
+    return (np.array(result[f"{key}_low"]) + np.array(result[f"{key}_high"])) / 2
+
+
 def figures(result):
-    thresholds = np.array(result["thresholds"])
+    thresholds = centre(result)
     steps = np.diff(thresholds)
+    hysteresis = np.array(result["after_low"]) - np.array(result["after_high"])
     shifts = []
-    for code, shifted, high in zip(result["cal_codes"], result["cal_thresholds"], result["cal_decisions"]):
+    for code, shifted in zip(result["cal_codes"], centre(result, "cal_after")):
         local = np.mean(steps[max(code - 1, 0):code + 1])
-        shifts.append({"code": code, "shift": shifted - thresholds[code], "ratio": (shifted - thresholds[code]) / local,
-                       "below_tap": shifted < 0, "high": high})
+        shifts.append({"code": code, "shift": shifted - thresholds[code], "ratio": (shifted - thresholds[code]) / local})
     return {
+        "thresholds": thresholds,
         "steps": steps,
         "step_min": steps.min(),
         "step_max": steps.max(),
         "step_mean": (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1),
         "monotonic": bool(np.all(steps > 0)),
+        "one_sided_monotonic": all(np.all(np.diff(result[f"after_{side}"]) > 0) for side in PREVIOUS),
         "low": thresholds[0],
         "high": thresholds[-1],
         "mid": thresholds[8],
+        "hysteresis_min": hysteresis.min(),
+        "hysteresis_max": hysteresis.max(),
         "shifts": shifts,
     }
 
 
 def summary(results):
     columns = ("corner", "tap V", "code 8 mV", "code 0 mV", "code 15 mV", "mean step mV", "min step mV",
-               "max step mV", "monotonic", "window", "range")
+               "max step mV", "monotonic", "hysteresis mV", "window", "range")
     rows, step_rows, shift_rows, misses = [], [], [], []
     for result in results:
         item = figures(result)
         window = STEP_MIN <= item["step_min"] and item["step_max"] <= STEP_MAX
         span = item["low"] <= RANGE_LOW and item["high"] >= RANGE_HIGH
+        monotonic = item["monotonic"] and item["one_sided_monotonic"]
         label = (result["corner"], f"{result['tap']:.4f}")
         rows.append(label + (f"{item['mid'] * 1e3:+.2f}", f"{item['low'] * 1e3:+.2f}", f"{item['high'] * 1e3:+.2f}",
                              f"{item['step_mean'] * 1e3:.2f}", f"{item['step_min'] * 1e3:.2f}",
-                             f"{item['step_max'] * 1e3:.2f}", "yes" if item["monotonic"] else "NO",
+                             f"{item['step_max'] * 1e3:.2f}", "yes" if monotonic else "NO",
+                             f"{item['hysteresis_min'] * 1e3:.2f}..{item['hysteresis_max'] * 1e3:.2f}",
                              "holds" if window else "FAILS", "holds" if span else "FAILS"))
         step_rows.append(label + tuple(f"{step * 1e3:.2f}" for step in item["steps"]))
         for shift in item["shifts"]:
-            agree = shift["below_tap"] == shift["high"]
-            shift_rows.append(label + (shift["code"], f"{shift['shift'] * 1e3:+.2f}", f"{shift['ratio']:+.2f}",
-                                       "yes" if agree else "NO"))
+            shift_rows.append(label + (shift["code"], f"{shift['shift'] * 1e3:+.2f}", f"{shift['ratio']:+.2f}"))
         misses += [f"{label[0]} {label[1]} V: {name}" for name, good in
-                   (("step window", window), ("range", span), ("monotonic", item["monotonic"])) if not good]
+                   (("step window", window), ("range", span), ("monotonic", monotonic)) if not good]
 
     lines = ["Trim threshold per code, one slice without mismatch, cal low (schematic, slice_trim deck)",
-             f"threshold input-referred, relative to the tap, {BISECTIONS} halvings of +-{SPAN_V * 1e3:.0f} mV", "",
+             "threshold input-referred, relative to the tap, mid-way between the thresholds after a low and",
+             f"after a high decision, {BISECTIONS} halvings of +-{SPAN * 1e3:.0f} mV; hysteresis is their difference", "",
              table(columns, rows), "",
              "Step from code k to k+1, mV", "",
              table(("corner", "tap V") + tuple(f"{code}-{code + 1}" for code in CODES[:-1]), step_rows), "",
-             "Half-step unit in (cal on the trim array only): shift against cal low at the same code",
-             "'agrees' compares the shifted threshold's sign with the decision in full cal mode", "",
-             table(("corner", "tap V", "code", "shift mV", "shift / step", "agrees"), shift_rows), "",
+             "Half-step unit switched in (cal on the trim array only): shift against cal low at the same code", "",
+             table(("corner", "tap V", "code", "shift mV", "shift / step"), shift_rows), "",
              f"plan: every step {STEP_MIN * 1e3:.1f} to {STEP_MAX * 1e3:.1f} mV, code 0 at or below "
              f"{RANGE_LOW * 1e3:.1f} mV, code 15 at or above {RANGE_HIGH * 1e3:+.1f} mV, monotonic"]
     lines += [f"misses: {len(misses)}"] + [f"  {miss}" for miss in misses]
@@ -201,7 +216,7 @@ def plot(results):
     for result in results:
         if result["corner"] == "tt":
             continue
-        axes.plot(list(CODES), np.array(result["thresholds"]) * 1e3, marker="o", markersize=3, linewidth=1,
+        axes.plot(list(CODES), centre(result) * 1e3, marker="o", markersize=3, linewidth=1,
                   label=f"{result['corner']}, tap {result['tap']:.4f} V")
     axes.axhspan(RANGE_LOW * 1e3, RANGE_HIGH * 1e3, color="0.9", zorder=0, label="range needed")
     axes.set_xlabel("trim code")
@@ -243,6 +258,9 @@ def main(argv=None):
         return 1
     if failed:
         print(f"trim_steps: {failed[0]} failed", file=sys.stderr)
+        return 1
+    if {result["cells"] for result in results} != {cells_fingerprint()}:
+        print("trim_steps: the cases ran on different versions of the cells", file=sys.stderr)
         return 1
     report("trim_steps", summary(results))
     plot(results)

@@ -1,0 +1,85 @@
+# Appdrop
+
+Appdrop is a 5-bit, 500 MS/s flash ADC on IHP SG13G2 that trims the offsets of its own comparators
+every time it leaves reset. It digitises a core's divided supply for an on-die droop monitor. It is built
+from sg13_lv devices only and runs from 1.08 to 1.32 V over 0 to 100 C. The input spans 0.65 to 1.05 V
+(one LSB is 12.5 mV) and arrives through a 200 ohm source; the clock and both ladder ends come from outside.
+
+```
+ vin ─200Ω─┬─ input bus ─────────────────────────────────────────────┐
+           │                                                       │
+vrefh ─ ladder (32 × rppd, 25 Ω) ─ tap1..tap31                     │
+vrefl ─┘          │                                                 ▼
+                  ▼
+   slice k:  input switch ─ preamp (gain 4) ─ StrongARM + 4-bit MIM trim ─ SR latch ── t1..t31 ─ encoder ─ register ─ b[4:0]
+                  ▲ cal           ▲ vbias          ▲ clk   ▲ trim[3:0]
+                              bias (beta multiplier, start-up)    clock buffer ◄─ clk
+```
+
+Each slice compares the input with its own tap. A resistively loaded NMOS pair gains the difference by
+about four and drives a StrongARM latch, whose integrating nodes carry a binary-weighted bank of
+cap_cmim units. While cal is high, switches short the preamp input to the slice's own tap and a half
+unit is added to the other node, so that a 4-step successive-approximation search leaves the threshold
+within half a step of the tap. The thermometer code goes through a multiplexer encoder (two 7:3
+encoders and 18 two-input multiplexers, the last stage selected by t16) into a five-bit register, so
+the output has one cycle of latency.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vin | input | 0.65 to 1.05 V, from a 200 ohm source |
+| vrefh, vrefl | input | ladder ends, 1.05 V and 0.65 V |
+| clk | input | 500 MS/s, comparators evaluate while it is high |
+| cal | input | high shorts every preamp input to its own tap and adds the half step |
+| trim0..trim3 | input | trim code, shared by all slices in this release (1000 is mid-code) |
+| t1..t31 | output | latch outputs, for the calibration controller |
+| b4..b0 | output | binary code, registered on the rising edge of clk |
+
+## Results
+
+RESULTS_TABLE
+
+Everything above comes from schematic netlists with estimated wire loads; no block is drawn yet. The
+calibration controller, the error and noise model, the slice layout and the datasheet are not built,
+so their rows are open in `signoff/pending`, which CI prints.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), beside
+ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Set up and run the main bench, the 128-cycle ramp at the typical corner:
+
+    python3 -m pip install -r requirements.txt && make ramp
+
+Run the tests:
+
+    make test
+
+Other targets: `make sine`, `make slices` (offset search, 16 mismatch samples at both end taps),
+`make bias`, `make sizing` (gm/ID and delay tables in build/sizing), `make review` (design-review runs),
+`make signoff` (the whole sign-off run). `CORNER=ss_cold make ramp` picks another corner.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | one SPICE subcircuit a block, with the reason for each size |
+| benches | ngspice decks of the converter benches and the bias start-up bench |
+| appdrop | Python: code measurement, the slice offset search through libngspice, ngspice helpers |
+| sizing | gm/ID and inverter delay sweeps of sg13_lv |
+| review | design-review runs (headroom, trim steps, feedthrough, input network) |
+| signoff | the configuration, the locked limits and the pending list |
+| tests | pytest tests, planted faults (tests/faults) and test inputs (tests/cases) |
+| doc | design review table, design notes and plots |
+
+## CI
+
+`.ci/run` installs its packages (apt: make, patch; pip: the pinned requirements.txt), builds the sizing
+tables, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints the
+pending list and its wall time.
+
+CI_TIMES
