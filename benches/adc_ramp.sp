@@ -67,15 +67,14 @@ ct30 t30 vss 5f
 ct31 t31 vss 5f
 
 .tran 20p {stop+2.75*period}
-.meas tran supply_a avg i(vsup) from={start} to={stop}
-.meas tran high_a avg i(vhigh) from={start} to={stop}
-.meas tran low_a avg i(vlow) from={start} to={stop}
-.meas tran power_mw param='-1000*(vdd*supply_a + vrefh*high_a + vrefl*low_a)'
+* power from the supply and both ladder sources, in mW, as a probe voltage
+bpower power 0 v=-1000*(v(vdd)*i(vsup) + v(highsrc)*i(vhigh) + v(lowsrc)*i(vlow))
+.meas tran power_mw avg v(power) from={start} to={stop}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(vsrc) v(vdd) i(vsup) i(vhigh) i(vlow)
+save v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(vsrc) v(vdd) v(power)
 run
 wrdata codes.txt v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(vsrc) v(vdd)
 .endc

@@ -33,11 +33,9 @@ xc4g nodeb b4 cap_cmim w=1.3u l=1.3u
 xc4h nodeb b4 cap_cmim w=1.3u l=1.3u
 xm4 b4 vdd vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
-* half step on nodeb while cal is high, so the frozen threshold lands within half a step of the tap; one unit in
-* series with two gives 2/3 of a unit, which the junctions on the middle plate bring down to about half
+* half step on nodeb while cal is high, two units in series, so the frozen threshold lands within half a step of the tap
 xc5a nodeb b5 cap_cmim w=1.3u l=1.3u
 xc5b b5 b6 cap_cmim w=1.3u l=1.3u
-xc5c b5 b6 cap_cmim w=1.3u l=1.3u
 xm5 b6 cal vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 * the middle plate needs a DC path for the operating point; an off device gives it one
 xm6 b5 vss vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
@@ -55,7 +53,6 @@ xmd1 d1 vss vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xmd2 d2 vss vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 xd5a nodea d5 cap_cmim w=1.3u l=1.3u
 xd5b d5 d6 cap_cmim w=1.3u l=1.3u
-xd5c d5 d6 cap_cmim w=1.3u l=1.3u
 xmd5 d6 vss vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xmd6 d5 vss vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=1u pd=1u
 .ends trim_array

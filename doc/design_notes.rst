@@ -69,3 +69,15 @@ a two-port resistor inside a 101-port subcircuit drew no current from its supply
 netlist showed the supply node renamed. The top now takes one shared trim code (trim0 to trim3), which is
 all that the first release needs with the trims held at 1000. Per-slice trims arrive with the calibration
 controller, which will have to drive them inside the top or through banks of at most 100 ports.
+
+Comparator hysteresis
+---------------------
+The trim-step review found that a slice repeats its previous decision for inputs within a few
+millivolts of its threshold: the threshold moves by 2.4 to 6.7 mV with the previous decision (tt,
+ss_cold and ff_cold, no mismatch). The NAND latch behind the StrongARM loads its two outputs unequally
+depending on the state it holds. The thresholds in the review are therefore taken from both sides.
+The slice_trim bench still bisects with three decisions at each level, so its offsets carry up to half
+of this hysteresis. Enlarging the latch made it worse (1.6 to 2.5 mV at ss_cold before, 2.6 to 3.8 mV after). Two minimum
+inverters on each StrongARM output, which start every evaluation in the same state, took the
+hysteresis from 4.35 mV to zero at tt and code 8 in a copy of the slice. The cells do not carry that
+change yet, because the converter benches have not been run with it, so the item stays open.

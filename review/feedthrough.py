@@ -6,8 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from appdrop.ngspice import SimulationError, header, run
-from review.common import (BUILD, cells_fingerprint, OPTIONS, TAPS, VREF_HIGH, VREF_LOW, WORKERS, converter_core, corner_vdd,
-                           read_wrdata, report, table, tap_level)
+from review.common import (BUILD, OPTIONS, TAPS, VREF_HIGH, VREF_LOW, WORKERS, cells_fingerprint, converter_core,
+                           corner_vdd, read_wrdata, report, table, tap_level)
 
 CORNER = "tt"
 FREQUENCY = 240e6
@@ -108,8 +108,9 @@ def summary(rows, attenuation):
              f"worst tap: tap{worst['tap']} ({worst['level']:.4f} V), {worst['rms'] * 1e3:.2f} mV rms, "
              f"{worst['peak'] * 1e3:.2f} mV peak, {worst['edges_rms'] * 1e3:.2f} mV rms at the rising edges",
              f"budget {BUDGET_RMS * 1e3:.0f} mV rms: {'holds' if worst['rms'] < BUDGET_RMS else 'FAILS'}",
-             f"bus at {FREQUENCY / 1e6:.0f} MHz: {attenuation['bus'] * 1e3:.1f} mV against {attenuation['source'] * 1e3:.1f} mV "
-             f"at the source, {20 * np.log10(attenuation['ratio']):.2f} dB, lagging by {attenuation['lag']:.1f} degrees"]
+             f"bus at {FREQUENCY / 1e6:.0f} MHz: {attenuation['bus'] * 1e3:.1f} mV against "
+             f"{attenuation['source'] * 1e3:.1f} mV at the source, {20 * np.log10(attenuation['ratio']):.2f} dB, "
+             f"lagging by {attenuation['lag']:.1f} degrees"]
     return "\n".join(lines)
 
 

@@ -6,8 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from appdrop.ngspice import SimulationError, header, run
-from review.common import (BUILD, cells_fingerprint, CELLS, OPTIONS, WORKERS, corner_temp, corner_vdd, read_wrdata, report, table,
-                           thermal_voltage)
+from review.common import (BUILD, CELLS, OPTIONS, WORKERS, cells_fingerprint, corner_temp, corner_vdd, read_wrdata,
+                           report, table, thermal_voltage)
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RULE_CORNERS = ("ss_cold", "ss_hot", "ff_hot")

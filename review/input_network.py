@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from appdrop.ngspice import SimulationError, header, run
-from review.common import (BUILD, cells_fingerprint, OPTIONS, WORKERS, converter_core, corner_vdd, read_wrdata, report, table)
+from review.common import BUILD, OPTIONS, WORKERS, cells_fingerprint, converter_core, corner_vdd, report, table
 
 CORNER = "tt"
 LEVELS = (0.6625, 0.85, 1.0375)
@@ -22,12 +22,12 @@ SAVED = ["v(vin)", "v(vbias)"]
 
 
 def deck(clock):
-    level = corner_vdd(CORNER) if clock == "high" else 0
+    clock_level = corner_vdd(CORNER) if clock == "high" else 0
     lines = [f"input network, clock held {clock}, {CORNER}", header(CORNER).rstrip(), OPTIONS]
     lines += converter_core()
     lines += [f"vsrc src 0 dc {LEVELS[0]} ac 1",
               f"rsrc src vin {SOURCE_OHMS}",
-              f"vclock clk 0 {level}",
+              f"vclock clk 0 {clock_level}",
               ".control",
               "save " + " ".join(SAVED),
               "set wr_singlescale",
@@ -38,7 +38,7 @@ def deck(clock):
                   "ac dec 40 1meg 10g",
                   f"wrdata ac{index}.txt v(vin)",
                   "op",
-                  f"print v(vbias) v(vin)"]
+                  "print v(vbias) v(vin)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -11,8 +11,8 @@ import numpy as np
 
 from appdrop.shared_spice import Spice, SpiceError
 from appdrop.slice_trim import BITS, DECK, SearchError, SliceBench, bisect_threshold
-from review.common import (BUILD, CELLS, PLOTS, cells_fingerprint, corner_vdd, header_file, leaf_netlist, python, report, run_commands,
-                           spice_init, table)
+from review.common import (BUILD, CELLS, PLOTS, cells_fingerprint, corner_vdd, header_file, leaf_netlist, python,
+                           report, run_commands, spice_init, table)
 
 CORNERS = ("ss_cold", "ff_cold", "tt")
 TAPS = (0.6625, 1.0375)
@@ -154,7 +154,8 @@ def figures(result):
     shifts = []
     for code, shifted in zip(result["cal_codes"], centre(result, "cal_after")):
         local = np.mean(steps[max(code - 1, 0):code + 1])
-        shifts.append({"code": code, "shift": shifted - thresholds[code], "ratio": (shifted - thresholds[code]) / local})
+        shift = shifted - thresholds[code]
+        shifts.append({"code": code, "shift": shift, "ratio": shift / local})
     return {
         "thresholds": thresholds,
         "steps": steps,
@@ -195,7 +196,8 @@ def summary(results):
 
     lines = ["Trim threshold per code, one slice without mismatch, cal low (schematic, slice_trim deck)",
              "threshold input-referred, relative to the tap, mid-way between the thresholds after a low and",
-             f"after a high decision, {BISECTIONS} halvings of +-{SPAN * 1e3:.0f} mV; hysteresis is their difference", "",
+             f"after a high decision, {BISECTIONS} halvings of +-{SPAN * 1e3:.0f} mV",
+             "hysteresis is the threshold after a low decision less the one after a high decision", "",
              table(columns, rows), "",
              "Step from code k to k+1, mV", "",
              table(("corner", "tap V") + tuple(f"{code}-{code + 1}" for code in CODES[:-1]), step_rows), "",

@@ -39,7 +39,20 @@ the output has one cycle of latency.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Figure | Limit | Run (schematic) |
+|---|---|---|---|
+| Codes 0 to 31 in order, 128-cycle ramp, 500 MS/s, trims 1000 | 0 errors, 32 codes | 0 | `signoff sim ... adc_ramp --corner tt` |
+| Codes in order, slow sine over 160 cycles, trims 1000 | 0 errors, 32 codes | 0 | `signoff sim ... adc_sine --corner tt` |
+| Codes in order at 750 MS/s (stretch) | 0 errors, 32 codes | 0 | adc_ramp, tt, fclk = 750 MHz |
+| Codes in order at the other corners | CORNER_RESULT | 0 | adc_ramp at ss_cold, ss_hot and ff_cold |
+| Power at 500 MS/s, supply and ladder | 7.81 mW | 12 mW | adc_ramp, tt |
+| Residual offset after the 4-step search, 16 samples, both end taps | 3.83 mV (missed, open) | 3 mV | slice_trim at tt, ss_cold, ss_hot, ff_cold |
+| Offset sigma before trim | 4.4 to 5.4 mV | printed | slice_trim, same runs |
+| Bias settled within 5 % after the supply ramp | 675 ns at ss_hot | 1000 ns | bias_start at every corner |
+| Encoder and register, every code up and down | 0 errors, 598 ps path at ss_cold | 0 | encoder_codes |
+
+The residual offset row is open after three recorded attempts (doc/residual_attempts.rst). The design
+review runs and their misses against the plan's budgets are in doc/design_review.rst.
 
 Everything above comes from schematic netlists with estimated wire loads; no block is drawn yet. The
 calibration controller, the error and noise model, the slice layout and the datasheet are not built,
