@@ -44,7 +44,7 @@ the output has one cycle of latency.
 | Codes 0 to 31 in order, 128-cycle ramp, 500 MS/s, trims 1000 | 0 errors, 32 codes | 0 | `signoff sim ... adc_ramp --corner tt` |
 | Codes in order, slow sine over 160 cycles, trims 1000 | 0 errors, 32 codes | 0 | `signoff sim ... adc_sine --corner tt` |
 | Codes in order at 750 MS/s (stretch) | 0 errors, 32 codes | 0 | adc_ramp, tt, fclk = 750 MHz |
-| Codes in order at the other corners | CORNER_RESULT | 0 | adc_ramp at ss_cold, ss_hot and ff_cold |
+| Codes in order at the other corners | 0 errors, 32 codes at each | 0 | adc_ramp at ss_cold, ss_hot and ff_cold |
 | Power at 500 MS/s, supply and ladder | 7.81 mW | 12 mW | adc_ramp, tt |
 | Residual offset after the 4-step search, 16 samples, both end taps | 3.83 mV (missed, open) | 3 mV | slice_trim at tt, ss_cold, ss_hot, ff_cold |
 | Offset sigma before trim | 4.4 to 5.4 mV | printed | slice_trim, same runs |
@@ -95,4 +95,10 @@ Other targets: `make sine`, `make slices` (offset search, 16 mismatch samples at
 tables, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints the
 pending list and its wall time.
 
-CI_TIMES
+One 128-cycle ramp of the whole converter (about 1,800 transistors, 268 ns) took 2,750 to 3,270 s of
+one core at tt, ss_cold, ss_hot and ff_cold, with up to six simulations sharing the machine, and the
+160-cycle sine took 2,100 s at tt. That is above the 30 minute aim for the whole of CI, which the
+converter benches alone cannot meet; they run side by side, each with a 100 minute time-out. The CI
+wall time of the last full run is given below.
+
+CI_WALL
