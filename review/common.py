@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from appdrop.ngspice import CORNERS, OSDI, header, pdk_root
+from appdrop.ngspice import CORNERS, OSDI, SimulationError, header, pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -112,6 +112,21 @@ def table(columns, rows):
     lines = ["  ".join(value.rjust(width) for value, width in zip(row, widths)) for row in cells]
     lines.insert(1, "  ".join("-" * width for width in widths))
     return "\n".join(lines)
+
+
+def run_checked(name, work):
+    """Run work() for its report text. A failed simulation, or a cell file that changes meanwhile, fails."""
+    cells = cells_fingerprint()
+    try:
+        text = work()
+    except (SimulationError, FileNotFoundError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    if cells_fingerprint() != cells:
+        print(f"{name}: a cell file changed during the run", file=sys.stderr)
+        return 1
+    report(name, text)
+    return 0
 
 
 def report(name, text):

@@ -6,8 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from appdrop.ngspice import SimulationError, header, run
-from review.common import (BUILD, OPTIONS, TAPS, VREF_HIGH, VREF_LOW, WORKERS, cells_fingerprint, converter_core,
-                           corner_vdd, read_wrdata, report, table, tap_level)
+from review.common import (run_checked, BUILD, OPTIONS, TAPS, VREF_HIGH, VREF_LOW, WORKERS, converter_core,
+                           corner_vdd, read_wrdata, table, tap_level)
 
 CORNER = "tt"
 FREQUENCY = 240e6
@@ -115,19 +115,12 @@ def summary(rows, attenuation):
 
 
 def main():
-    cells = cells_fingerprint()
-    try:
+    def work():
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             sine, static = pool.map(simulate, ("sine", "static"))
-    except (SimulationError, FileNotFoundError, ValueError) as error:
-        print(f"feedthrough: {error}", file=sys.stderr)
-        return 1
-    if cells_fingerprint() != cells:
-        print("feedthrough: a cell file changed during the run", file=sys.stderr)
-        return 1
-    rows, attenuation = figures(sine, static)
-    report("feedthrough", summary(rows, attenuation))
-    return 0
+        return summary(*figures(sine, static))
+
+    return run_checked("feedthrough", work)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from appdrop.ngspice import SimulationError, header, run
-from review.common import (BUILD, CELLS, OPTIONS, WORKERS, cells_fingerprint, corner_temp, corner_vdd, read_wrdata,
-                           report, table, thermal_voltage)
+from review.common import (run_checked, BUILD, CELLS, OPTIONS, WORKERS, corner_temp, corner_vdd, read_wrdata, table,
+                           thermal_voltage)
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RULE_CORNERS = ("ss_cold", "ss_hot", "ff_hot")
@@ -139,19 +139,12 @@ def summary(results):
 
 
 def main():
-    cells = cells_fingerprint()
-    try:
+    def work():
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             results = [item for batch in pool.map(simulate, CORNERS) for item in batch]
-    except (SimulationError, FileNotFoundError, ValueError) as error:
-        print(f"headroom: {error}", file=sys.stderr)
-        return 1
-    if cells_fingerprint() != cells:
-        print("headroom: a cell file changed during the run", file=sys.stderr)
-        return 1
-    text, _ = summary(results)
-    report("headroom", text)
-    return 0
+        return summary(results)[0]
+
+    return run_checked("headroom", work)
 
 
 if __name__ == "__main__":

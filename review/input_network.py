@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from appdrop.ngspice import SimulationError, header, run
-from review.common import BUILD, OPTIONS, WORKERS, cells_fingerprint, converter_core, corner_vdd, report, table
+from review.common import run_checked, BUILD, OPTIONS, WORKERS, converter_core, corner_vdd, table
 
 CORNER = "tt"
 LEVELS = (0.6625, 0.85, 1.0375)
@@ -104,18 +104,12 @@ def summary(results):
 
 
 def main():
-    cells = cells_fingerprint()
-    try:
+    def work():
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             results = [item for batch in pool.map(simulate, CLOCKS) for item in batch]
-    except (SimulationError, FileNotFoundError, ValueError) as error:
-        print(f"input_network: {error}", file=sys.stderr)
-        return 1
-    if cells_fingerprint() != cells:
-        print("input_network: a cell file changed during the run", file=sys.stderr)
-        return 1
-    report("input_network", summary(results))
-    return 0
+        return summary(results)
+
+    return run_checked("input_network", work)
 
 
 if __name__ == "__main__":

@@ -87,7 +87,7 @@ Other targets: `make sine`, `make slices` (offset search, 16 mismatch samples at
 | review | design-review runs (headroom, trim steps, feedthrough, input network) |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | pytest tests, planted faults (tests/faults) and test inputs (tests/cases) |
-| doc | design review table, design notes and plots |
+| doc | design review table, design notes, residual attempts, and plots (the PNGs are written by `make sizing` and `make review`) |
 
 ## CI
 
