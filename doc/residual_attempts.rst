@@ -43,4 +43,5 @@ switch junction. At ff_cold the step ranges from 1.4 to 6.7 mV across the codes 
 calibration and normal operation. Two changes should bring the row within its limit. The first is a
 lower untrimmed offset, from larger StrongARM cross-coupled devices or more preamp gain. The second is
 a trim whose step does not depend on the code, for example units switched between the two nodes
-rather than only on one. Until then the row stays open in signoff/pending with 3.83 mV as its figure.
+rather than only on one. Until then the row stays open in signoff/pending. The full CI run of the kept design gave 3.98 mV
+(ff_cold, 1.0375 V tap, sample 6), which is its figure there.

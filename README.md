@@ -46,7 +46,7 @@ the output has one cycle of latency.
 | Codes in order at 750 MS/s (stretch) | 0 errors, 32 codes | 0 | adc_ramp, tt, fclk = 750 MHz |
 | Codes in order at the other corners | 0 errors, 32 codes at each | 0 | adc_ramp at ss_cold, ss_hot and ff_cold |
 | Power at 500 MS/s, supply and ladder | 7.81 mW | 12 mW | adc_ramp, tt |
-| Residual offset after the 4-step search, 16 samples, both end taps | 3.83 mV (missed, open) | 3 mV | slice_trim at tt, ss_cold, ss_hot, ff_cold |
+| Residual offset after the 4-step search, 16 samples, both end taps | 3.98 mV (missed, open) | 3 mV | slice_trim at tt, ss_cold, ss_hot, ff_cold |
 | Offset sigma before trim | 4.4 to 5.4 mV | printed | slice_trim, same runs |
 | Bias settled within 5 % after the supply ramp | 675 ns at ss_hot | 1000 ns | bias_start at every corner |
 | Encoder and register, every code up and down | 0 errors, 598 ps path at ss_cold | 0 | encoder_codes |
@@ -101,4 +101,4 @@ one core at tt, ss_cold, ss_hot and ff_cold, with up to six simulations sharing 
 converter benches alone cannot meet; they run side by side, each with a 100 minute time-out. The CI
 wall time of the last full run is given below.
 
-CI_WALL
+The last full CI run on a clean clone took 3,675 s of wall time on 8 cores and ended SIGNOFF OPEN, with every open item on the pending list.
