@@ -1,12 +1,12 @@
-* NAND set-reset latch behind the comparator
+* NAND set-reset latch behind the output buffers
 .subckt sr_latch s_n r_n t vdd vss
 
 * cross-coupled NANDs, identical so that both comparator outputs see the same load
-xset_na q s_n set_s vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ two in series, with its pmos 2.8 um of gate on the comparator output
+xset_na q s_n set_s vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ two in series, with its pmos 2.8 um of gate on the output buffer
 xset_nb set_s q_n vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ two in series
 xset_pa q s_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one pmos pulls up alone
 xset_pb q q_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one pmos pulls up alone
-xrst_na q_n r_n rst_s vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ two in series, with its pmos 2.8 um of gate on the comparator output
+xrst_na q_n r_n rst_s vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ two in series, with its pmos 2.8 um of gate on the output buffer
 xrst_nb rst_s q vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ two in series
 xrst_pa q_n r_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one pmos pulls up alone
 xrst_pb q_n q vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one pmos pulls up alone

@@ -1,8 +1,8 @@
 * StrongARM latch, precharged high while clk is low
 .subckt strongarm inp inn clk vbias outp outn nodea nodeb vdd vss
-* input pair; WL 0.8 um2 keeps its offset near 5 mV, about 1.2 mV at the converter input
-xm1 nodea inp tail vss sg13_lv_nmos w=4u l=0.2u ng=2 as=0.7p ad=0.7p ps=6u pd=6u
-xm2 nodeb inn tail vss sg13_lv_nmos w=4u l=0.2u ng=2 as=0.7p ad=0.7p ps=6u pd=6u
+* input pair; WL 1.6 um2 to cut the latch's share of the input offset
+xm1 nodea inp tail vss sg13_lv_nmos w=8u l=0.2u ng=4 as=0.8p ad=0.8p ps=10u pd=10u
+xm2 nodeb inn tail vss sg13_lv_nmos w=8u l=0.2u ng=4 as=0.8p ad=0.8p ps=10u pd=10u
 * clocked tail
 xm3 tail clk source vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.4p ad=1.4p ps=12u pd=12u
 * current limit from vbias, about 380 uA with 12 um2 of gate on vbias, so the trim step follows the supply less

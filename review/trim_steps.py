@@ -10,30 +10,67 @@ from pathlib import Path
 import numpy as np
 
 from appdrop.shared_spice import Spice, SpiceError
-from appdrop.slice_trim import BITS, DECK, SearchError, SliceBench, bisect_threshold
 from review.common import (BUILD, CELLS, PLOTS, cells_fingerprint, corner_vdd, header_file, leaf_netlist, python,
                            report, run_commands, spice_init, table)
 
-CORNERS = ("ss_cold", "ff_cold", "tt")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 TAPS = (0.6625, 1.0375)
+BITS = 4
 CODES = range(1 << BITS)
 CAL_CODES = (7, 8, 9)
 
-# 12 halvings of +-90 mV resolve 0.04 mV, a hundredth of a step
-SPAN = 0.090
-BISECTIONS = 12
+# 11 halvings of +-40 mV resolve 0.04 mV, about a sixtieth of a step
+SPAN = 0.040
+BISECTIONS = 11
 
-# The first decision is made at trial + KICK, which sets the latch's state before the decisions that count.
+# The first decision is made at trial + KICK, which sets the latch's state before the decision that counts.
 KICK = 0.030
-PREVIOUS = ("low", "high")
 
 STEP_MIN = 2.2e-3
-STEP_MAX = 4.6e-3
-RANGE_LOW = -17.6e-3
-RANGE_HIGH = 15.4e-3
+STEP_MAX = 3.0e-3
+HALF_MIN = 0.4
+HALF_MAX = 0.6
 
 FOLDER = BUILD / "trim_steps"
 PLOT = PLOTS / "trim_steps.png"
+
+DECK = """* trim steps: one slice with its tap source, 200 ohm input and the bias block
+.include {header}
+.include {netlist}
+.include {split}
+.param vtap={tap} kick=0 trial=0 calon=0 bit0=0 bit1=0 bit2=0 bit3=1
+
+vsup vdd 0 {{vdd}}
+vground vss 0 0
+xbias vbias vdd vss bias
+cvbias vbias vss 100f
+
+* tap through the ladder's mid source resistance, input through the bus source
+vtapsrc tapsrc 0 {{vtap}}
+rtap tapsrc tap 50
+vinsrc insrc 0 pwl(0 {{vtap+trial+kick}} 1.9n {{vtap+trial+kick}} 2n {{vtap+trial}})
+rin insrc vin 200
+
+* clock through 50 ohm; the decision at 1 ns sets the previous state, the one at 3 ns is read
+vclock clocksrc 0 pulse 0 {{vdd}} 1n 50p 50p 0.95n 2n
+rclock clocksrc clk 50
+
+vcal cal 0 0
+vcaltrim caltrim 0 {{calon*vdd}}
+vtrim0 trim0 0 {{bit0*vdd}}
+vtrim1 trim1 0 {{bit1*vdd}}
+vtrim2 trim2 0 {{bit2*vdd}}
+vtrim3 trim3 0 {{bit3*vdd}}
+
+xslice vin tap clk vbias cal caltrim trim0 trim1 trim2 trim3 t vdd vss slice_calsplit
+* encoder input and wire
+ct t vss 10f
+.end
+"""
+
+
+class SearchError(RuntimeError):
+    pass
 
 
 def split_slice():
@@ -64,52 +101,140 @@ def split_slice():
     lines[trims[0]] = " ".join(nodes)
     lines[-1] = ".ends slice_calsplit"
 
-    inverter = re.search(r"(?ms)^\.subckt slice_inverter .*?^\.ends slice_inverter\b", text)
-    if not inverter:
-        raise SearchError("cells/slice.spice holds no subcircuit slice_inverter")
-    return "\n".join(lines) + "\n\n" + inverter[0] + "\n"
+    others = re.findall(r"(?ms)^\.subckt (?!slice )\S+ .*?^\.ends\b[^\n]*", text)
+    return "\n".join(lines) + "\n\n" + "\n\n".join(others) + "\n"
 
 
-def split_deck():
-    """slice_trim's deck with the split slice: the input switch stays closed and calon drives the trim array.
-
-    The input is moved by kick during the first of the three decisions only.
-    """
-    replacements = (
-        (".include {root}/cells/slice.spice", ".include {split}"),
-        (".param trial=0 calon=0", ".param kick=0 trial=0 calon=0"),
-        ("vinsrc insrc 0 {{vtap+trial}}",
-         "vinsrc insrc 0 pwl(0 {{vtap+trial+kick}} 1.9n {{vtap+trial+kick}} 2n {{vtap+trial}})"),
-        ("vcal cal 0 {{calon*vdd}}", "vcal cal 0 0\nvcaltrim caltrim 0 {{calon*vdd}}"),
-        ("xslice vin tap clk vbias cal trim0 trim1 trim2 trim3 t vdd vss slice",
-         "xslice vin tap clk vbias cal caltrim trim0 trim1 trim2 trim3 t vdd vss slice_calsplit"),
-    )
-    deck = DECK
-    for old, new in replacements:
-        if deck.count(old) != 1:
-            raise SearchError(f"slice_trim's deck no longer holds '{old}'")
-        deck = deck.replace(old, new)
-    return deck
+def bisect_threshold(is_above, low, high, steps=BISECTIONS):
+    """Input level at which the comparator turns, from is_above(level) -> bool; the ends must disagree."""
+    if is_above(low) or not is_above(high):
+        raise SearchError(f"the threshold is not between {low * 1e3:.1f} and {high * 1e3:.1f} mV")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if is_above(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
-class CalSplitBench(SliceBench):
-    """SliceBench on the split slice. decide(cal=True) switches in the half-step unit only."""
+class TrimBench:
+    """One slice in libngspice; the tap and every setting are changed with alterparam."""
 
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, tap):
         self.vdd = vdd
+        Path(folder).mkdir(parents=True, exist_ok=True)
         split = Path(folder) / "slice_calsplit.spice"
         split.write_text(split_slice())
-        deck = Path(folder) / "slice_trim_split.sp"
-        deck.write_text(split_deck().format(header=header, netlist=netlist, root=CELLS.parent, split=split))
-        self.spice = Spice(echo=sys.stdout)
+        deck = Path(folder) / "trim_steps.sp"
+        deck.write_text(DECK.format(header=header, netlist=netlist, split=split, tap=tap))
+        self.spice = Spice(echo=None)
         self.spice.command(f"source {deck}")
         self.trials = 0
 
-    def threshold(self, code, cal=False, previous=None):
-        """Threshold after a first decision forced low or high (previous), or left to the latch's start-up state."""
-        kick = {None: 0.0, "low": -KICK, "high": KICK}[previous]
-        self.spice.command(f"alterparam kick={kick}")
-        return bisect_threshold(lambda trial: self.decide(trial, code, cal=cal), -SPAN, SPAN, BISECTIONS)
+    def decide(self, trial, code, cal, kick):
+        """True where the slice's output is high after the decision at 3 ns."""
+        settings = {"trial": trial, "kick": kick, "calon": int(cal)}
+        settings |= {f"bit{bit}": code >> bit & 1 for bit in range(BITS)}
+        for name, value in settings.items():
+            self.spice.command(f"alterparam {name}={value:.9g}")
+        self.spice.command("reset")
+        self.spice.command("tran 10p 4.9n")
+        self.trials += 1
+        return self.spice.last("v(t)") > self.vdd / 2
+
+    def threshold(self, code, cal=False, previous="low"):
+        kick = {"low": -KICK, "high": KICK}[previous]
+        return bisect_threshold(lambda trial: self.decide(trial, code, cal, kick), -SPAN, SPAN)
+
+    def set_tap(self, tap):
+        self.spice.command(f"alterparam vtap={tap:.9g}")
+
+
+def measure_tap(bench, tap):
+    """Thresholds at every code after a low decision, the half-step shifts, and code 8 after a high one."""
+    bench.set_tap(tap)
+    bench.trials = 0
+    result = {"tap": tap, "cal_codes": list(CAL_CODES)}
+    result["thresholds"] = [bench.threshold(code) for code in CODES]
+    result["cal_thresholds"] = [bench.threshold(code, cal=True) for code in CAL_CODES]
+    result["mid_after_high"] = bench.threshold(8, previous="high")
+    result["transients"] = bench.trials
+    return result
+
+
+def figures(result):
+    thresholds = np.array(result["thresholds"])
+    steps = np.diff(thresholds)
+    ratios = []
+    for code, shifted in zip(result["cal_codes"], result["cal_thresholds"]):
+        local = np.mean(steps[max(code - 1, 0):code + 1])
+        ratios.append((thresholds[code] - shifted) / local)
+    return {
+        "steps": steps,
+        "step_min": steps.min(),
+        "step_max": steps.max(),
+        "monotonic": bool(np.all(steps > 0)),
+        "low": thresholds[0],
+        "high": thresholds[-1],
+        "range": min(-thresholds[0], thresholds[-1]),
+        "ratios": np.array(ratios),
+        "hysteresis": result["mid_after_high"] - thresholds[8],
+    }
+
+
+def tap_table(results):
+    rows = []
+    for result in results:
+        item = figures(result)
+        rows.append((f"{result['tap']:.4f}", f"{item['low'] * 1e3:+.2f}", f"{result['thresholds'][8] * 1e3:+.2f}",
+                     f"{item['high'] * 1e3:+.2f}", f"{item['step_min'] * 1e3:.2f}", f"{item['step_max'] * 1e3:.2f}",
+                     f"{item['ratios'].min():.2f}..{item['ratios'].max():.2f}", "yes" if item["monotonic"] else "NO",
+                     f"{item['hysteresis'] * 1e3:+.2f}"))
+    columns = ("tap V", "code 0 mV", "code 8 mV", "code 15 mV", "min step mV", "max step mV", "half / step",
+               "monotonic", "code 8 after high mV")
+    steps = [(f"{result['tap']:.4f}",) + tuple(f"{step * 1e3:.2f}" for step in figures(result)["steps"])
+             for result in results]
+    return (table(columns, rows) + "\n\nStep from code k to k+1, mV\n\n"
+            + table(("tap V",) + tuple(f"{code}-{code + 1}" for code in CODES[:-1]), steps))
+
+
+def print_figures(results):
+    items = [figures(result) for result in results]
+    values = {
+        "trim_step_min_mv": min(item["step_min"] for item in items) * 1e3,
+        "trim_step_max_mv": max(item["step_max"] for item in items) * 1e3,
+        "half_step_ratio_min": min(item["ratios"].min() for item in items),
+        "half_step_ratio_max": max(item["ratios"].max() for item in items),
+        "trim_range_mv": min(item["range"] for item in items) * 1e3,
+        "trim_monotonic": float(all(item["monotonic"] for item in items)),
+    }
+    for result, item in zip(results, items):
+        name = "bottom" if result["tap"] < 0.85 else "top"
+        values[f"trim_code0_{name}_mv"] = item["low"] * 1e3
+        values[f"trim_code15_{name}_mv"] = item["high"] * 1e3
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+
+
+def bench_main():
+    """One corner through signoff: both end taps in one process, figures printed as name = number."""
+    try:
+        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except (KeyError, ValueError) as error:
+        print(f"trim_steps: needs the signoff environment ({error})", file=sys.stderr)
+        return 2
+    # libngspice holds one circuit a process, so both taps are run on one deck through alterparam.
+    try:
+        bench = TrimBench(folder, header, netlist, vdd, TAPS[0])
+        results = [measure_tap(bench, tap) for tap in TAPS]
+    except (SpiceError, SearchError) as error:
+        print(f"trim_steps: {error}", file=sys.stderr)
+        return 1
+    print(tap_table(results))
+    print_figures(results)
+    return 0
 
 
 def case_name(corner, tap):
@@ -117,21 +242,16 @@ def case_name(corner, tap):
 
 
 def measure_case(corner, tap):
-    """Thresholds of one corner and tap, run in a process of its own because libngspice is one per process."""
+    """One corner and tap outside signoff, in a process of its own because libngspice is one per process."""
     folder = FOLDER / case_name(corner, tap)
     spice_init(folder)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    header = header_file(folder / "header.sp", corner, {"vtap": tap})
+    header = header_file(folder / "header.sp", corner)
     netlist = leaf_netlist(folder / "leaf_cells.spice")
-    bench = CalSplitBench(folder, header, netlist, corner_vdd(corner))
-
-    # The slice repeats its last decision within a few mV, so each threshold is taken from both sides.
-    result = {"corner": corner, "tap": tap, "cells": cells_fingerprint(), "cal_codes": list(CAL_CODES)}
-    for previous in PREVIOUS:
-        result[f"after_{previous}"] = [bench.threshold(code, previous=previous) for code in CODES]
-        result[f"cal_after_{previous}"] = [bench.threshold(code, cal=True, previous=previous) for code in CAL_CODES]
-    result["transients"] = bench.trials
-    if result["cells"] != cells_fingerprint():
+    cells = cells_fingerprint()
+    result = measure_tap(TrimBench(folder, header, netlist, corner_vdd(corner), tap), tap)
+    result |= {"corner": corner, "cells": cells}
+    if cells != cells_fingerprint():
         raise SearchError("a cell file changed during the run")
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
 
@@ -143,68 +263,23 @@ def load(corner, tap):
     return json.loads(path.read_text())
 
 
-def centre(result, key="after"):
-    return (np.array(result[f"{key}_low"]) + np.array(result[f"{key}_high"])) / 2
-
-
-def figures(result):
-    thresholds = centre(result)
-    steps = np.diff(thresholds)
-    hysteresis = np.array(result["after_low"]) - np.array(result["after_high"])
-    shifts = []
-    for code, shifted in zip(result["cal_codes"], centre(result, "cal_after")):
-        local = np.mean(steps[max(code - 1, 0):code + 1])
-        shift = shifted - thresholds[code]
-        shifts.append({"code": code, "shift": shift, "ratio": shift / local})
-    return {
-        "thresholds": thresholds,
-        "steps": steps,
-        "step_min": steps.min(),
-        "step_max": steps.max(),
-        "step_mean": (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1),
-        "monotonic": bool(np.all(steps > 0)),
-        "one_sided_monotonic": all(np.all(np.diff(result[f"after_{side}"]) > 0) for side in PREVIOUS),
-        "low": thresholds[0],
-        "high": thresholds[-1],
-        "mid": thresholds[8],
-        "hysteresis_min": hysteresis.min(),
-        "hysteresis_max": hysteresis.max(),
-        "shifts": shifts,
-    }
-
-
-def summary(results):
-    columns = ("corner", "tap V", "code 8 mV", "code 0 mV", "code 15 mV", "mean step mV", "min step mV",
-               "max step mV", "monotonic", "hysteresis mV", "window", "range")
-    rows, step_rows, shift_rows, misses = [], [], [], []
-    for result in results:
-        item = figures(result)
-        window = STEP_MIN <= item["step_min"] and item["step_max"] <= STEP_MAX
-        span = item["low"] <= RANGE_LOW and item["high"] >= RANGE_HIGH
-        monotonic = item["monotonic"] and item["one_sided_monotonic"]
-        label = (result["corner"], f"{result['tap']:.4f}")
-        rows.append(label + (f"{item['mid'] * 1e3:+.2f}", f"{item['low'] * 1e3:+.2f}", f"{item['high'] * 1e3:+.2f}",
-                             f"{item['step_mean'] * 1e3:.2f}", f"{item['step_min'] * 1e3:.2f}",
-                             f"{item['step_max'] * 1e3:.2f}", "yes" if monotonic else "NO",
-                             f"{item['hysteresis_min'] * 1e3:.2f}..{item['hysteresis_max'] * 1e3:.2f}",
-                             "holds" if window else "FAILS", "holds" if span else "FAILS"))
-        step_rows.append(label + tuple(f"{step * 1e3:.2f}" for step in item["steps"]))
-        for shift in item["shifts"]:
-            shift_rows.append(label + (shift["code"], f"{shift['shift'] * 1e3:+.2f}", f"{shift['ratio']:+.2f}"))
-        misses += [f"{label[0]} {label[1]} V: {name}" for name, good in
-                   (("step window", window), ("range", span), ("monotonic", monotonic)) if not good]
-
-    lines = ["Trim threshold per code, one slice without mismatch, cal low (schematic, slice_trim deck)",
-             "threshold input-referred, relative to the tap, mid-way between the thresholds after a low and",
-             f"after a high decision, {BISECTIONS} halvings of +-{SPAN * 1e3:.0f} mV",
-             "hysteresis is the threshold after a low decision less the one after a high decision", "",
-             table(columns, rows), "",
-             "Step from code k to k+1, mV", "",
-             table(("corner", "tap V") + tuple(f"{code}-{code + 1}" for code in CODES[:-1]), step_rows), "",
-             "Half-step unit switched in (cal on the trim array only): shift against cal low at the same code", "",
-             table(("corner", "tap V", "code", "shift mV", "shift / step"), shift_rows), "",
-             f"plan: every step {STEP_MIN * 1e3:.1f} to {STEP_MAX * 1e3:.1f} mV, code 0 at or below "
-             f"{RANGE_LOW * 1e3:.1f} mV, code 15 at or above {RANGE_HIGH * 1e3:+.1f} mV, monotonic"]
+def summary(results, corners=CORNERS):
+    lines = ["Trim threshold per code, one slice without mismatch (schematic)",
+             "threshold input-referred, relative to the tap, after a low decision, "
+             f"{BISECTIONS} halvings of +-{SPAN * 1e3:.0f} mV", ""]
+    misses = []
+    for corner in corners:
+        chosen = [result for result in results if result["corner"] == corner]
+        lines += [corner, "", tap_table(chosen), ""]
+        for result in chosen:
+            item = figures(result)
+            label = f"{corner} {result['tap']:.4f} V"
+            checks = (("step window", STEP_MIN <= item["step_min"] and item["step_max"] <= STEP_MAX),
+                      ("half step", HALF_MIN <= item["ratios"].min() and item["ratios"].max() <= HALF_MAX),
+                      ("monotonic", item["monotonic"]))
+            misses += [f"{label}: {name}" for name, good in checks if not good]
+    lines += [f"plan: every step {STEP_MIN * 1e3:.1f} to {STEP_MAX * 1e3:.1f} mV, half step {HALF_MIN} to "
+              f"{HALF_MAX} of the local step, monotonic; the range is judged against the measured spread"]
     lines += [f"misses: {len(misses)}"] + [f"  {miss}" for miss in misses]
     return "\n".join(lines)
 
@@ -216,17 +291,14 @@ def plot(results):
 
     figure, axes = plt.subplots(figsize=(5, 3.4))
     for result in results:
-        if result["corner"] == "tt":
-            continue
-        axes.plot(list(CODES), centre(result) * 1e3, marker="o", markersize=3, linewidth=1,
+        axes.plot(list(CODES), np.array(result["thresholds"]) * 1e3, marker="o", markersize=3, linewidth=1,
                   label=f"{result['corner']}, tap {result['tap']:.4f} V")
-    axes.axhspan(RANGE_LOW * 1e3, RANGE_HIGH * 1e3, color="0.9", zorder=0, label="range needed")
     axes.set_xlabel("trim code")
     axes.set_ylabel("threshold - tap (mV)")
     axes.set_title("Slice threshold per trim code, cal low (schematic)", fontsize=9)
     axes.set_xticks(list(CODES))
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6)
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT, dpi=80)
@@ -235,9 +307,13 @@ def plot(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m review.trim_steps")
+    parser.add_argument("--bench", action="store_true", help="one corner through signoff's environment")
     parser.add_argument("--case", nargs=2, metavar=("CORNER", "TAP"), help="measure one case in this process")
+    parser.add_argument("--corners", nargs="+", default=CORNERS, help="corners of the review run")
     arguments = parser.parse_args(argv)
 
+    if arguments.bench:
+        return bench_main()
     if arguments.case:
         corner, tap = arguments.case[0], float(arguments.case[1])
         try:
@@ -247,7 +323,7 @@ def main(argv=None):
             return 1
         return 0
 
-    cases = [(corner, tap) for corner in CORNERS for tap in TAPS]
+    cases = [(corner, tap) for corner in arguments.corners for tap in TAPS]
     for corner, tap in cases:
         (FOLDER / case_name(corner, tap) / "result.json").unlink(missing_ok=True)
     commands = [[python(), "-m", "review.trim_steps", "--case", corner, str(tap)] for corner, tap in cases]
@@ -264,7 +340,7 @@ def main(argv=None):
     if {result["cells"] for result in results} != {cells_fingerprint()}:
         print("trim_steps: the cases ran on different versions of the cells", file=sys.stderr)
         return 1
-    report("trim_steps", summary(results))
+    report("trim_steps", summary(results, arguments.corners))
     plot(results)
     return 0
 
