@@ -1,9 +1,7 @@
-* Input transmission gate and calibration shunt to the slice's own tap
+* Input switch and calibration shunt, two PMOS in one n-well tied to inp
 .subckt input_switch vin tap cal calb inp vdd vss
-* series gate, on while cal is low; PMOS-led because the input sits 0.65 to 1.05 V
-xm1 vin cal inp vdd sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xm2 vin calb inp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-* shunt to the tap while cal is high, sized as the series gate so the kickback settles alike in both modes
-xm3 tap calb inp vdd sg13_lv_pmos w=4u l=0.13u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xm4 tap cal inp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* The n-well sits on inp, so both PMOS work with no body effect and their junctions either short to
+* inp or bridge the switch. An NMOS beside them would not conduct at the bottom taps at 1.08 V.
+xseries vin cal inp inp sg13_lv_pmos w=12u l=0.13u ng=4 as=2.8p ad=2.0p ps=7.9u pd=1.4u $ 0.89 kohm at 0.66 V and ss_cold (schematic DC sweep, 10.7 kohm um); vin on the inner strips
+xshunt tap calb inp inp sg13_lv_pmos w=12u l=0.13u ng=4 as=2.8p ad=2.0p ps=7.9u pd=1.4u $ as the series gate, so the kickback settles alike in calibration
 .ends input_switch

@@ -100,6 +100,8 @@ def summary(rows, attenuation):
              f"{row['peak'] * 1e3:.2f}", f"{row['edges_rms'] * 1e3:.2f}", f"{row['rms_mean'] * 1e3:.2f}",
              f"{row['peak_mean'] * 1e3:.2f}") for row in rows]
     worst = max(rows, key=lambda row: row["rms"])
+    # the comparators sample at the rising edges, so the budget applies there
+    worst_edges = max(rows, key=lambda row: row["edges_rms"])
     lines = [f"Tap feedthrough, {FREQUENCY / 1e6:.0f} MHz sine {VREF_LOW}..{VREF_HIGH} V through 200 ohm, "
              f"31 slices, trims 1000, cal low, 500 MHz clock through 50 ohm, {CORNER} (schematic)",
              f"deviation from a run with the input held at {MID:.2f} V, from {SETTLE * 1e9:.0f} to "
@@ -107,7 +109,9 @@ def summary(rows, attenuation):
              table(columns, body), "",
              f"worst tap: tap{worst['tap']} ({worst['level']:.4f} V), {worst['rms'] * 1e3:.2f} mV rms, "
              f"{worst['peak'] * 1e3:.2f} mV peak, {worst['edges_rms'] * 1e3:.2f} mV rms at the rising edges",
-             f"budget {BUDGET_RMS * 1e3:.0f} mV rms: {'holds' if worst['rms'] < BUDGET_RMS else 'FAILS'}",
+             f"worst at the edges: tap{worst_edges['tap']}, {worst_edges['edges_rms'] * 1e3:.2f} mV rms",
+             f"budget {BUDGET_RMS * 1e3:.0f} mV rms at the edges: "
+             f"{'holds' if worst_edges['edges_rms'] < BUDGET_RMS else 'FAILS'}",
              f"bus at {FREQUENCY / 1e6:.0f} MHz: {attenuation['bus'] * 1e3:.1f} mV against "
              f"{attenuation['source'] * 1e3:.1f} mV at the source, {20 * np.log10(attenuation['ratio']):.2f} dB, "
              f"lagging by {attenuation['lag']:.1f} degrees"]
