@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 RECORD = "codes.txt"
-COLUMNS = ("time", "v(clk)", "v(b4)", "v(b3)", "v(b2)", "v(b1)", "v(b0)", "v(vsrc)", "v(vdd)")
+COLUMNS = ("time", "v(clk)", "v(b4)", "v(b3)", "v(b2)", "v(b1)", "v(b0)", "v(vsrc)", "v(supply)")
 BITS = ("v(b4)", "v(b3)", "v(b2)", "v(b1)", "v(b0)")
 
 VREF_LOW = 0.65
@@ -167,10 +167,10 @@ def code_errors(codes, inputs, undecided=0):
                      undecided=int(undecided))
 
 
-def check_codes(columns):
-    """CodeCheck of one bench record, from the columns given by read_columns."""
+def converted(columns):
+    """Codes of one bench record with the inputs that they were converted from, and the undecided bits."""
     time = columns["time"]
-    vdd = float(np.median(columns["v(vdd)"]))
+    vdd = float(np.median(columns["v(supply)"]))
     if vdd <= 0:
         raise MeasureError(f"supply reads {vdd} V")
 
@@ -187,8 +187,32 @@ def check_codes(columns):
 
     # code k pairs with the input at edge k - LATENCY_CYCLES
     inputs = np.interp(edges[:codes.size - LATENCY_CYCLES], time, columns["v(vsrc)"])
-    codes, undecided = codes[LATENCY_CYCLES:], undecided[LATENCY_CYCLES:]
+    return codes[LATENCY_CYCLES:], inputs, undecided[LATENCY_CYCLES:]
+
+
+def check_codes(columns):
+    """CodeCheck of one bench record, from the columns given by read_columns."""
+    codes, inputs, undecided = converted(columns)
     return code_errors(codes, inputs, undecided.sum())
+
+
+def transitions(codes):
+    """Sample at which a rising ramp first reads each code from 1 to 31 or above."""
+    codes = np.asarray(codes)
+    found = []
+    for code in range(1, CODES):
+        reached = np.flatnonzero(codes >= code)
+        if reached.size == 0:
+            raise MeasureError(f"the ramp never reaches code {code}")
+        found.append(int(reached[0]))
+    return np.array(found)
+
+
+def transition_shift(first, second):
+    """Largest number of ramp samples by which a transition moves between two records of the same ramp."""
+    if len(first) != len(second):
+        raise MeasureError(f"records of {len(first)} and {len(second)} codes are not the same ramp")
+    return int(np.max(np.abs(transitions(first) - transitions(second))))
 
 
 def codes_figures(folder):
@@ -207,7 +231,19 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     codes = commands.add_parser("codes", help=f"code errors from $SIGNOFF_DIR/{RECORD}")
     codes.add_argument("deck", nargs="?", help="deck that wrote the record, named in messages")
+    compare = commands.add_parser("compare", help="transition shift between two ramp records")
+    compare.add_argument("records", nargs=2)
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "compare":
+        try:
+            first, second = (converted(read_columns(record))[0] for record in arguments.records)
+            shift = transition_shift(first, second)
+        except MeasureError as error:
+            print(f"measure compare: {error}", file=sys.stderr)
+            return 1
+        print(f"transition_shift_samples = {shift}")
+        return 0
 
     source = arguments.deck or RECORD
     folder = os.environ.get("SIGNOFF_DIR")

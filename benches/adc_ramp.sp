@@ -6,76 +6,22 @@
 .param fclk=500e6 vrefl=0.65 vrefh=1.05
 .param period={1/fclk} lsb={(vrefh-vrefl)/32}
 .param start={4*period} stop={start+128*period}
-
-* supplies, ladder ends through 1 ohm each
-vsup vdd 0 {vdd}
-vground vss 0 0
-vhigh highsrc 0 {vrefh}
-rhigh highsrc vrefh 1
-vlow lowsrc 0 {vrefl}
-rlow lowsrc vrefl 1
-
-* clock through 50 ohm with 50 ps edges, first rising edge at half a period
-vclock clksrc 0 pulse 0 {vdd} {period/2} 50p 50p {period/2-50p} {period}
-rclock clksrc clk 50
+.include benches/converter.inc
 
 * input: half an LSB beyond both ends, four samples a code, through 200 ohm
 vsrc vsrc 0 pwl 0 {vrefl-lsb/2} {start} {vrefl-lsb/2} {stop} {vrefh+lsb/2}
 rsrc vsrc vin 200
 
-* trims at 1000, cal low
-xadc vin vrefh vrefl clk vss vss vss vss vdd
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ b4 b3 b2 b1 b0 vdd vss appdrop
-
-* register outputs and thermometer taps loaded as on the chip
-cb0 b0 vss 10f
-cb1 b1 vss 10f
-cb2 b2 vss 10f
-cb3 b3 vss 10f
-cb4 b4 vss 10f
-ct1 t1 vss 5f
-ct2 t2 vss 5f
-ct3 t3 vss 5f
-ct4 t4 vss 5f
-ct5 t5 vss 5f
-ct6 t6 vss 5f
-ct7 t7 vss 5f
-ct8 t8 vss 5f
-ct9 t9 vss 5f
-ct10 t10 vss 5f
-ct11 t11 vss 5f
-ct12 t12 vss 5f
-ct13 t13 vss 5f
-ct14 t14 vss 5f
-ct15 t15 vss 5f
-ct16 t16 vss 5f
-ct17 t17 vss 5f
-ct18 t18 vss 5f
-ct19 t19 vss 5f
-ct20 t20 vss 5f
-ct21 t21 vss 5f
-ct22 t22 vss 5f
-ct23 t23 vss 5f
-ct24 t24 vss 5f
-ct25 t25 vss 5f
-ct26 t26 vss 5f
-ct27 t27 vss 5f
-ct28 t28 vss 5f
-ct29 t29 vss 5f
-ct30 t30 vss 5f
-ct31 t31 vss 5f
-
-.tran 20p {stop+2.75*period}
-* power from the supply and both ladder sources, in mW, as a probe voltage
-bpower power 0 v=-1000*(v(vdd)*i(vsup) + v(highsrc)*i(vhigh) + v(lowsrc)*i(vlow))
+* KLU, reltol 1e-3 and a 100 ps step limit: the same codes as the tight settings on a whole tt ramp
+.options klu reltol=1e-3
+.tran 20p {stop+2.75*period} 0 100p
 .meas tran power_mw avg v(power) from={start} to={stop}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(vsrc) v(vdd) v(power)
+save v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(vsrc) v(supply) v(power)
 run
-wrdata codes.txt v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(vsrc) v(vdd)
+wrdata codes.txt v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(vsrc) v(supply)
 .endc
 .end

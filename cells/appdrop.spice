@@ -1,7 +1,13 @@
 * Appdrop converter: ladder, 31 slices, bias, clock buffer and encoder
-* Every slice takes the same trim code here. ngspice 45 expands a subcircuit of more than 100 ports
-* wrongly, so the 124 separate trim inputs wait for the controller, which drives them inside the top.
-.subckt appdrop vin vrefh vrefl clk cal trim0 trim1 trim2 trim3
+.subckt appdrop vin vrefh vrefl clk cal
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
++ trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
++ trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47
++ trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63
++ trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74 trim75 trim76 trim77 trim78 trim79
++ trim80 trim81 trim82 trim83 trim84 trim85 trim86 trim87 trim88 trim89 trim90 trim91 trim92 trim93 trim94 trim95
++ trim96 trim97 trim98 trim99 trim100 trim101 trim102 trim103 trim104 trim105 trim106 trim107 trim108 trim109 trim110 trim111
++ trim112 trim113 trim114 trim115 trim116 trim117 trim118 trim119 trim120 trim121 trim122 trim123
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + b4 b3 b2 b1 b0 vdd vss
 xladder vrefh vrefl
@@ -9,47 +15,49 @@ xladder vrefh vrefl
 + vss ladder
 xbias vbias vdd vss bias
 xclock clk clk_slices clk_reg vdd vss clock_buffer
+xcal cal cal_slices vdd vss cal_buffer
 
-* slice k sits on tap k
-xslice1 vin tap1 clk_slices vbias cal trim0 trim1 trim2 trim3 t1 vdd vss slice
-xslice2 vin tap2 clk_slices vbias cal trim0 trim1 trim2 trim3 t2 vdd vss slice
-xslice3 vin tap3 clk_slices vbias cal trim0 trim1 trim2 trim3 t3 vdd vss slice
-xslice4 vin tap4 clk_slices vbias cal trim0 trim1 trim2 trim3 t4 vdd vss slice
-xslice5 vin tap5 clk_slices vbias cal trim0 trim1 trim2 trim3 t5 vdd vss slice
-xslice6 vin tap6 clk_slices vbias cal trim0 trim1 trim2 trim3 t6 vdd vss slice
-xslice7 vin tap7 clk_slices vbias cal trim0 trim1 trim2 trim3 t7 vdd vss slice
-xslice8 vin tap8 clk_slices vbias cal trim0 trim1 trim2 trim3 t8 vdd vss slice
-xslice9 vin tap9 clk_slices vbias cal trim0 trim1 trim2 trim3 t9 vdd vss slice
-xslice10 vin tap10 clk_slices vbias cal trim0 trim1 trim2 trim3 t10 vdd vss slice
-xslice11 vin tap11 clk_slices vbias cal trim0 trim1 trim2 trim3 t11 vdd vss slice
-xslice12 vin tap12 clk_slices vbias cal trim0 trim1 trim2 trim3 t12 vdd vss slice
-xslice13 vin tap13 clk_slices vbias cal trim0 trim1 trim2 trim3 t13 vdd vss slice
-xslice14 vin tap14 clk_slices vbias cal trim0 trim1 trim2 trim3 t14 vdd vss slice
-xslice15 vin tap15 clk_slices vbias cal trim0 trim1 trim2 trim3 t15 vdd vss slice
-xslice16 vin tap16 clk_slices vbias cal trim0 trim1 trim2 trim3 t16 vdd vss slice
-xslice17 vin tap17 clk_slices vbias cal trim0 trim1 trim2 trim3 t17 vdd vss slice
-xslice18 vin tap18 clk_slices vbias cal trim0 trim1 trim2 trim3 t18 vdd vss slice
-xslice19 vin tap19 clk_slices vbias cal trim0 trim1 trim2 trim3 t19 vdd vss slice
-xslice20 vin tap20 clk_slices vbias cal trim0 trim1 trim2 trim3 t20 vdd vss slice
-xslice21 vin tap21 clk_slices vbias cal trim0 trim1 trim2 trim3 t21 vdd vss slice
-xslice22 vin tap22 clk_slices vbias cal trim0 trim1 trim2 trim3 t22 vdd vss slice
-xslice23 vin tap23 clk_slices vbias cal trim0 trim1 trim2 trim3 t23 vdd vss slice
-xslice24 vin tap24 clk_slices vbias cal trim0 trim1 trim2 trim3 t24 vdd vss slice
-xslice25 vin tap25 clk_slices vbias cal trim0 trim1 trim2 trim3 t25 vdd vss slice
-xslice26 vin tap26 clk_slices vbias cal trim0 trim1 trim2 trim3 t26 vdd vss slice
-xslice27 vin tap27 clk_slices vbias cal trim0 trim1 trim2 trim3 t27 vdd vss slice
-xslice28 vin tap28 clk_slices vbias cal trim0 trim1 trim2 trim3 t28 vdd vss slice
-xslice29 vin tap29 clk_slices vbias cal trim0 trim1 trim2 trim3 t29 vdd vss slice
-xslice30 vin tap30 clk_slices vbias cal trim0 trim1 trim2 trim3 t30 vdd vss slice
-xslice31 vin tap31 clk_slices vbias cal trim0 trim1 trim2 trim3 t31 vdd vss slice
+* slice k sits on tap k and takes trim[4k-1:4k-4]
+xslice1 vin tap1 clk_slices vbias cal_slices trim0 trim1 trim2 trim3 t1 vdd vss slice
+xslice2 vin tap2 clk_slices vbias cal_slices trim4 trim5 trim6 trim7 t2 vdd vss slice
+xslice3 vin tap3 clk_slices vbias cal_slices trim8 trim9 trim10 trim11 t3 vdd vss slice
+xslice4 vin tap4 clk_slices vbias cal_slices trim12 trim13 trim14 trim15 t4 vdd vss slice
+xslice5 vin tap5 clk_slices vbias cal_slices trim16 trim17 trim18 trim19 t5 vdd vss slice
+xslice6 vin tap6 clk_slices vbias cal_slices trim20 trim21 trim22 trim23 t6 vdd vss slice
+xslice7 vin tap7 clk_slices vbias cal_slices trim24 trim25 trim26 trim27 t7 vdd vss slice
+xslice8 vin tap8 clk_slices vbias cal_slices trim28 trim29 trim30 trim31 t8 vdd vss slice
+xslice9 vin tap9 clk_slices vbias cal_slices trim32 trim33 trim34 trim35 t9 vdd vss slice
+xslice10 vin tap10 clk_slices vbias cal_slices trim36 trim37 trim38 trim39 t10 vdd vss slice
+xslice11 vin tap11 clk_slices vbias cal_slices trim40 trim41 trim42 trim43 t11 vdd vss slice
+xslice12 vin tap12 clk_slices vbias cal_slices trim44 trim45 trim46 trim47 t12 vdd vss slice
+xslice13 vin tap13 clk_slices vbias cal_slices trim48 trim49 trim50 trim51 t13 vdd vss slice
+xslice14 vin tap14 clk_slices vbias cal_slices trim52 trim53 trim54 trim55 t14 vdd vss slice
+xslice15 vin tap15 clk_slices vbias cal_slices trim56 trim57 trim58 trim59 t15 vdd vss slice
+xslice16 vin tap16 clk_slices vbias cal_slices trim60 trim61 trim62 trim63 t16 vdd vss slice
+xslice17 vin tap17 clk_slices vbias cal_slices trim64 trim65 trim66 trim67 t17 vdd vss slice
+xslice18 vin tap18 clk_slices vbias cal_slices trim68 trim69 trim70 trim71 t18 vdd vss slice
+xslice19 vin tap19 clk_slices vbias cal_slices trim72 trim73 trim74 trim75 t19 vdd vss slice
+xslice20 vin tap20 clk_slices vbias cal_slices trim76 trim77 trim78 trim79 t20 vdd vss slice
+xslice21 vin tap21 clk_slices vbias cal_slices trim80 trim81 trim82 trim83 t21 vdd vss slice
+xslice22 vin tap22 clk_slices vbias cal_slices trim84 trim85 trim86 trim87 t22 vdd vss slice
+xslice23 vin tap23 clk_slices vbias cal_slices trim88 trim89 trim90 trim91 t23 vdd vss slice
+xslice24 vin tap24 clk_slices vbias cal_slices trim92 trim93 trim94 trim95 t24 vdd vss slice
+xslice25 vin tap25 clk_slices vbias cal_slices trim96 trim97 trim98 trim99 t25 vdd vss slice
+xslice26 vin tap26 clk_slices vbias cal_slices trim100 trim101 trim102 trim103 t26 vdd vss slice
+xslice27 vin tap27 clk_slices vbias cal_slices trim104 trim105 trim106 trim107 t27 vdd vss slice
+xslice28 vin tap28 clk_slices vbias cal_slices trim108 trim109 trim110 trim111 t28 vdd vss slice
+xslice29 vin tap29 clk_slices vbias cal_slices trim112 trim113 trim114 trim115 t29 vdd vss slice
+xslice30 vin tap30 clk_slices vbias cal_slices trim116 trim117 trim118 trim119 t30 vdd vss slice
+xslice31 vin tap31 clk_slices vbias cal_slices trim120 trim121 trim122 trim123 t31 vdd vss slice
 
 xencoder
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + clk_reg b4 b3 b2 b1 b0 vdd vss encoder
 
-* wire estimates at 0.2 fF/um: input bus and clock spine 530 um, 20 um a tap, 500 um of vbias
+* wire estimates at 0.2 fF/um: input bus, clock and cal spines 530 um, 20 um a tap, 500 um of vbias
 cbus vin vss 106f
 cspine clk_slices vss 106f
+ccal cal_slices vss 106f
 cvbias vbias vss 100f
 ctap1 tap1 vss 4f
 ctap2 tap2 vss 4f

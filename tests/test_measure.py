@@ -339,3 +339,54 @@ def test_uneven_clock_raises(tmp_path):
     columns["time"] = np.where(stretched, time + 0.08 * (time - 20e-9), time)
     with pytest.raises(MeasureError, match="spreads"):
         measure.check_codes(columns)
+
+
+def ramp_codes(shifts=None):
+    codes = np.repeat(np.arange(measure.CODES), 4)
+    for code, shift in (shifts or {}).items():
+        first = np.flatnonzero(codes == code)[0]
+        if shift > 0:
+            codes[first:first + shift] = code - 1
+        else:
+            codes[first + shift:first] = code
+    return codes
+
+
+def test_same_ramp_has_no_shift():
+    assert measure.transition_shift(ramp_codes(), ramp_codes()) == 0
+
+
+@pytest.mark.parametrize("shifts, expected", [({5: 1}, 1), ({17: 2, 3: -1}, 2), ({30: -3}, 3)])
+def test_shift_is_the_largest_move_either_way(shifts, expected):
+    assert measure.transition_shift(ramp_codes(), ramp_codes(shifts)) == expected
+    assert measure.transition_shift(ramp_codes(shifts), ramp_codes()) == expected
+
+
+def test_ramp_short_of_a_code_cannot_be_compared():
+    short = ramp_codes()
+    short[short == 31] = 30
+    with pytest.raises(measure.MeasureError):
+        measure.transition_shift(ramp_codes(), short)
+
+
+def test_records_of_different_length_cannot_be_compared():
+    with pytest.raises(measure.MeasureError):
+        measure.transition_shift(ramp_codes(), ramp_codes()[:-4])
+
+
+def test_compare_command_reads_two_records(tmp_path, capsys):
+    inputs = measure.VREF_LOW + (np.arange(128) + 0.5) * measure.LSB / 4
+    codes = np.repeat(np.arange(measure.CODES), 4)
+    moved = codes.copy()
+    moved[40] = 9
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    write_record(tmp_path / "a", inputs, codes)
+    write_record(tmp_path / "b", inputs, moved)
+    status = measure.main(["compare", str(tmp_path / "a" / measure.RECORD), str(tmp_path / "b" / measure.RECORD)])
+    assert status == 0
+    assert "transition_shift_samples = 1" in capsys.readouterr().out
+
+
+def test_compare_command_fails_on_missing_record(tmp_path):
+    assert measure.main(["compare", str(tmp_path / "none.txt"), str(tmp_path / "none.txt")]) == 1
