@@ -1,16 +1,26 @@
-"""Offset of one comparator slice before and after its 4-step trim search, in one ngspice process."""
+"""Offset of one comparator slice before and after its trim search, in one ngspice process."""
 
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from appdrop.shared_spice import Spice, SpiceError
 
-ROOT = Path(__file__).resolve().parent.parent
 MID_CODE = 8
 BITS = 4
+VOTES = 11
 SPAN_V = 0.040
-BISECTIONS = 9
+BISECTIONS = 10
+
+VREF_LOW = 0.65
+LSB = 0.0125
+TAPS = 31
+PERIOD = 2e-9
+FIRST_EDGE = 1e-9
+# t is read just before the next rising edge, while the SR latch holds the decision
+READ_BEFORE_EDGE = 50e-12
 
 
 class SearchError(RuntimeError):
@@ -30,34 +40,63 @@ def bisect_threshold(is_above, low, high, steps=BISECTIONS):
     return (low + high) / 2
 
 
-def trim_search(threshold_below_tap, bits=BITS):
-    """Offset-binary search from the MSB down: a bit is kept while the threshold still sits below the tap."""
+def majority(decisions):
+    """True where more than half of an odd number of decisions were high."""
+    if len(decisions) % 2 == 0:
+        raise SearchError(f"{len(decisions)} decisions, a majority needs an odd number")
+    return sum(decisions) > len(decisions) / 2
+
+
+def trim_search(decisions_at, bits=BITS):
+    """Offset-binary search from the MSB down: a bit is kept while most decisions put the threshold below the tap."""
     code = 0
     for bit in reversed(range(bits)):
         trial = code | 1 << bit
-        if threshold_below_tap(trial):
+        if majority(decisions_at(trial)):
             code = trial
     return code
 
 
-DECK = """* slice_trim: one slice with its tap source, 200 ohm input and the bias block
+def worst_threshold(after_low, after_high):
+    """The threshold of the two, taken after a low and after a high decision, that lies further from zero."""
+    return max(after_low, after_high, key=abs)
+
+
+def tap_index(vtap):
+    """Ladder tap whose level is vtap (tap k sits at vrefl + k LSB)."""
+    index = (vtap - VREF_LOW) / LSB
+    if abs(index - round(index)) > 1e-3 or not 1 <= round(index) <= TAPS:
+        raise SearchError(f"{vtap} V is no tap of the ladder")
+    return round(index)
+
+
+def decision_times(count):
+    """Instants at which the decisions of the first count rising edges are read."""
+    return FIRST_EDGE + PERIOD * (np.arange(count) + 1) - READ_BEFORE_EDGE
+
+
+DECK = """* slice_trim: one slice on its ladder tap, input through 200 ohm, bias block
 .include {header}
 .include {netlist}
-.include {root}/cells/slice.spice
-.param trial=0 calon=0 bit0=0 bit1=0 bit2=0 bit3=1
+.param level=0 previous=0 calon=0 bit0=0 bit1=0 bit2=0 bit3=1 noise_amp=0 vbase={{vtap}}
 
 vsup vdd 0 {{vdd}}
 vground vss 0 0
 xbias vbias vdd vss bias
 cvbias vbias vss 100f
 
-* tap through the mid-ladder source resistance, input through the bus source
-vtapsrc tapsrc 0 {{vtap}}
-rtap tapsrc tap 200
-vinsrc insrc 0 {{vtap+trial}}
+* ladder ends through 1 ohm
+vhigh highsrc 0 {{vrefh}}
+rhigh highsrc ref_high 1
+vlow lowsrc 0 {{vrefl}}
+rlow lowsrc ref_low 1
+xladder ref_high ref_low {taps} vss ladder
+
+* first decision at the previous level, the next ones at level, both against the tap as loaded
+vinsrc insrc 0 dc {{vbase+level}} ac 1 pwl 0 {{vbase+previous}} 1.5n {{vbase+previous}} 1.6n {{vbase+level}}
 rin insrc vin 200
 
-* clock through 50 ohm, decisions at 1, 3 and 5 ns
+* clock through 50 ohm, rising edges at 1, 3, 5 ns and on
 vclock clocksrc 0 pulse 0 {{vdd}} 1n 50p 50p 0.95n 2n
 rclock clocksrc clk 50
 
@@ -67,58 +106,111 @@ vtrim1 trim1 0 {{bit1*vdd}}
 vtrim2 trim2 0 {{bit2*vdd}}
 vtrim3 trim3 0 {{bit3*vdd}}
 
-xslice vin tap clk vbias cal trim0 trim1 trim2 trim3 t vdd vss slice
+xslice vin tap{index} clk vbias cal trim0 trim1 trim2 trim3 t vdd vss slice
 * encoder input and wire
 ct t vss 10f
+
+* comparator noise for the search, a new value every cycle, held across each decision
+inoise vss xslice.inp trrandom(2 2n 0 {{noise_amp}} 0)
 .end
 """
 
 
 class SliceBench:
-    def __init__(self, folder, header, netlist, vdd):
-        self.vdd = vdd
+    def __init__(self, folder, header, netlist, vdd, vtap, seed):
+        self.vdd, self.seed, self.trials = vdd, seed, 0
+        self.index = index = tap_index(vtap)
+        taps = " ".join(f"tap{k}" for k in range(1, TAPS + 1))
         deck = Path(folder) / "slice_trim.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
+        deck.write_text(DECK.format(header=header, netlist=netlist, taps=taps, index=index))
         self.spice = Spice(echo=sys.stdout)
         self.spice.command(f"source {deck}")
-        self.trials = 0
 
-    def decide(self, trial=0.0, code=MID_CODE, cal=False):
-        """True where the slice's output is high after its third decision."""
-        settings = {"trial": trial, "calon": int(cal)} | {f"bit{bit}": code >> bit & 1 for bit in range(BITS)}
+    def set(self, **settings):
         for name, value in settings.items():
             self.spice.command(f"alterparam {name}={value:.9g}")
         self.spice.command("reset")
-        self.spice.command("tran 10p 6.9n")
+
+    def noise_estimate(self):
+        """Input-referred rms noise from .noise of the slice in normal operation, and the injection that gives it.
+
+        The preamp with the precharged latch as its load is the whole circuit here, so the latch's own noise
+        during evaluation is not in the figure. The injected current is sized from the transresistance at the
+        preamp input in calibration mode.
+        """
+        self.set(calon=0, noise_amp=0)
+        self.spice.command("op")
+        self.set(vbase=self.spice.last(f"v(tap{self.index})"))
+        self.spice.command("tf v(xslice.outp, xslice.outn) vinsrc")
+        gain = abs(self.spice.last("transfer_function"))
+        self.spice.command("noise v(xslice.outp, xslice.outn) vinsrc dec 20 1k 100g")
+        # onoise_total is already the integrated rms voltage
+        output_rms = self.spice.last("onoise_total")
+        self.set(calon=1)
+        self.spice.command("tf v(xslice.inp, xslice.inn) inoise")
+        transresistance = abs(self.spice.last("transfer_function"))
+        if gain <= 0 or transresistance <= 0:
+            raise SearchError(f"gain {gain:.3g} or transresistance {transresistance:.3g} is zero")
+        noise_v = output_rms / gain
+        return noise_v, gain, noise_v / transresistance
+
+    def run(self, count, **settings):
+        """Decisions of the first count rising edges under these settings."""
+        self.set(**settings)
+        self.spice.command(f"setseed {self.seed * 1000 + self.trials}")
+        # A 100 ps step limit gave the same thresholds to 1 uV as the 10 ps default, 1.6 times faster.
+        self.spice.command(f"tran 10p {FIRST_EDGE + count * PERIOD - READ_BEFORE_EDGE / 2:.6g} 0 100p")
         self.trials += 1
-        return self.spice.last("v(t)") > self.vdd / 2
+        time, output = np.array(self.spice.vector("time")), np.array(self.spice.vector("v(t)"))
+        instants = decision_times(count)
+        if time[-1] < instants[-1]:
+            raise SearchError(f"transient stopped at {time[-1] * 1e9:.3f} ns")
+        return list(np.interp(instants, time, output) > self.vdd / 2)
 
-    def threshold(self, code):
-        return bisect_threshold(lambda trial: self.decide(trial, code), -SPAN_V, SPAN_V)
+    def code_settings(self, code):
+        return {f"bit{bit}": code >> bit & 1 for bit in range(BITS)}
 
-    def calibrate(self):
-        return trim_search(lambda code: self.decide(0.0, code, cal=True))
+    def threshold(self, code, previous):
+        """Threshold at a code with cal low, the decision before it forced to the side of previous."""
+        def is_above(level):
+            return self.run(2, level=level, previous=previous, calon=0, noise_amp=0,
+                            **self.code_settings(code))[1]
+        return bisect_threshold(is_above, -SPAN_V, SPAN_V)
+
+    def thresholds(self, code):
+        return self.threshold(code, -SPAN_V), self.threshold(code, SPAN_V)
+
+    def calibrate(self, noise_amp):
+        def decisions_at(code):
+            return self.run(VOTES, level=0, previous=0, calon=1, noise_amp=noise_amp, **self.code_settings(code))
+        return trim_search(decisions_at)
 
 
 def main():
     try:
         folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vtap, seed = float(os.environ["SIGNOFF_VTAP"]), int(os.environ.get("SIGNOFF_SEED") or 0)
     except (KeyError, ValueError) as error:
         print(f"slice_trim: needs the signoff environment ({error})", file=sys.stderr)
         return 2
     try:
-        bench = SliceBench(folder, header, netlist, vdd)
-        untrimmed = bench.threshold(MID_CODE)
-        code = bench.calibrate()
-        residual = bench.threshold(code)
+        bench = SliceBench(folder, header, netlist, vdd, vtap, seed)
+        noise_v, gain, noise_amp = bench.noise_estimate()
+        untrimmed = bench.thresholds(MID_CODE)
+        code = bench.calibrate(noise_amp)
+        residual = bench.thresholds(code)
     except (SpiceError, SearchError) as error:
         print(f"slice_trim: {error}", file=sys.stderr)
         return 1
-    print(f"offset_mv = {untrimmed * 1e3:.4f}")
+    print(f"noise_estimate_mv = {noise_v * 1e3:.4f}")
+    print(f"preamp_gain = {gain:.4f}")
+    print(f"offset_mv = {sum(untrimmed) / 2 * 1e3:.4f}")
+    print(f"hysteresis_untrimmed_mv = {(untrimmed[0] - untrimmed[1]) * 1e3:.4f}")
     print(f"trim_code = {code}")
-    print(f"residual_signed_mv = {residual * 1e3:.4f}")
-    print(f"residual_mv = {abs(residual) * 1e3:.4f}")
+    print(f"residual_signed_mv = {worst_threshold(*residual) * 1e3:.4f}")
+    print(f"residual_mv = {abs(worst_threshold(*residual)) * 1e3:.4f}")
+    print(f"hysteresis_residual_mv = {(residual[0] - residual[1]) * 1e3:.4f}")
     print(f"transients = {bench.trials}")
     return 0
 

@@ -4,7 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from appdrop.slice_trim import BISECTIONS, SPAN_V, SearchError, bisect_threshold, trim_search
+import numpy as np
+
+from appdrop.slice_trim import (BISECTIONS, PERIOD, SPAN_V, VOTES, SearchError, bisect_threshold, decision_times,
+                                majority, tap_index, trim_search, worst_threshold)
 
 RESOLUTION = 2 * SPAN_V / 2**BISECTIONS
 
@@ -37,9 +40,9 @@ def test_bisection_stuck_output_fails():
         bisect_threshold(lambda level: False, -SPAN_V, SPAN_V)
 
 
-def slice_model(offset, step):
-    """Threshold against the tap at a code in calibration, with the half step lowering it."""
-    return lambda code: offset + (code - 8) * step - step / 2 < 0
+def slice_model(offset, step, votes=VOTES):
+    """Decisions against the tap at a code in calibration, with the half step lowering the threshold."""
+    return lambda code: [offset + (code - 8) * step - step / 2 < 0] * votes
 
 
 @pytest.mark.parametrize("offset, step, expected", [
@@ -59,7 +62,7 @@ def test_search_residual_within_half_step(offset):
 
 def test_search_order_of_trials():
     tried = []
-    trim_search(lambda code: tried.append(code) or code < 5)
+    trim_search(lambda code: tried.append(code) or [code < 5] * 3)
     assert tried == [8, 4, 6, 5]
 
 
@@ -69,3 +72,48 @@ def test_bench_without_environment_fails():
     assert done.returncode != 0
     assert "signoff environment" in done.stderr
     assert "offset_mv" not in done.stdout
+
+
+@pytest.mark.parametrize("decisions, expected", [
+    ([True] * 6 + [False] * 5, True), ([True] * 5 + [False] * 6, False),
+    ([False] * 5 + [True] * 6, True), ([True], True), ([False, True, False], False),
+])
+def test_majority(decisions, expected):
+    assert majority(decisions) is expected
+
+
+def test_majority_needs_odd_count():
+    with pytest.raises(SearchError):
+        majority([True, False])
+    with pytest.raises(SearchError):
+        majority([])
+
+
+def test_search_follows_the_majority_not_the_first_decision():
+    noisy = {8: [False] + [True] * 6 + [False] * 4, 12: [True] + [False] * 10,
+             10: [True] * 11, 11: [False] * 6 + [True] * 5}
+    assert trim_search(lambda code: noisy[code]) == 10
+
+
+def test_worst_threshold_keeps_sign_in_either_order():
+    assert worst_threshold(1.2e-3, -2.5e-3) == -2.5e-3
+    assert worst_threshold(-2.5e-3, 1.2e-3) == -2.5e-3
+    assert worst_threshold(2.5e-3, -1.2e-3) == 2.5e-3
+    assert worst_threshold(-1.2e-3, 2.5e-3) == 2.5e-3
+
+
+@pytest.mark.parametrize("vtap, index", [(0.6625, 1), (1.0375, 31), (0.85, 16)])
+def test_tap_index(vtap, index):
+    assert tap_index(vtap) == index
+
+
+@pytest.mark.parametrize("vtap", [0.65, 1.05, 0.668, 0.6])
+def test_level_off_the_ladder_fails(vtap):
+    with pytest.raises(SearchError):
+        tap_index(vtap)
+
+
+def test_decisions_read_before_each_next_edge():
+    instants = decision_times(3)
+    assert np.allclose(np.diff(instants), PERIOD)
+    assert 2.9e-9 < instants[0] < 3e-9
