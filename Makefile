@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/appdrop.toml
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all sizing review test ramp sine slices bias signoff clean
+.PHONY: all sizing review settings crossings test ramp sine slices bias signoff layout clean
 
 all: test signoff
 
@@ -15,6 +15,12 @@ review:
 	python3 -m review.trim_steps
 	python3 -m review.feedthrough
 	python3 -m review.input_network
+
+settings:
+	python3 -m review.settings
+
+crossings:
+	python3 -m review.crossings
 
 test:
 	python3 -m pytest -q tests
@@ -33,6 +39,9 @@ bias:
 
 signoff:
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
+
+layout:
+	python3 layout/slice.py build/gds/slice.gds
 
 clean:
 	rm -rf build
