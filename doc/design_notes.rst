@@ -61,14 +61,17 @@ slice_trim runs its search through libngspice, which loaded none of the OSDI dev
 at the first PSP transistor. The lines of the .spiceinit that the run was given are now replayed as
 commands before the deck is read.
 
-Subcircuits of more than 100 ports
-----------------------------------
+A node named like a .param on a long instance line
+----------------------------------------------------
 The first converter top carried all 124 trim bits as ports (167 in all), and its ramp gave one code for
-every input with the supply drawing 3 nA. ngspice 45 expands a subcircuit of more than 100 ports wrongly:
-a two-port resistor inside a 101-port subcircuit drew no current from its supply, and the expanded
-netlist showed the supply node renamed. The top now takes one shared trim code (trim0 to trim3), which is
-all that the first release needs with the trims held at 1000. Per-slice trims arrive with the calibration
-controller, which will have to drive them inside the top or through banks of at most 100 ports.
+every input with the supply drawing 3 nA. We first blamed the port count and gave the top one shared trim
+code. The cause is numparam. signoff's header defines ``.param vdd`` (and ``vrefl``, ``vrefh``), and on an
+instance line of more than 100 nodes ngspice 45 puts the value of a .param in place of a node of the same
+name that sits past the 100th node, so the top lost its supply. The same top with the bench's supply node
+renamed expands correctly, and so do the subcircuit's own port names. The top has its 124 trim inputs
+again, and the converter benches name their nodes ``supply``, ``ref_high`` and ``ref_low``.
+``tests/cases/numparam_collision.sp`` is the smallest deck that shows the failure (101 nodes, no supply
+current), and ``tests/test_netlist_names.py`` keeps it and scans every bench and cell for the collision.
 
 Comparator hysteresis
 ---------------------
@@ -79,5 +82,114 @@ depending on the state it holds. The thresholds in the review are therefore take
 The slice_trim bench still bisects with three decisions at each level, so its offsets carry up to half
 of this hysteresis. Enlarging the latch made it worse (1.6 to 2.5 mV at ss_cold before, 2.6 to 3.8 mV after). Two minimum
 inverters on each StrongARM output, which start every evaluation in the same state, took the
-hysteresis from 4.35 mV to zero at tt and code 8 in a copy of the slice. The cells do not carry that
-change yet, because the converter benches have not been run with it, so the item stays open.
+hysteresis from 4.35 mV to zero at tt and code 8 in a copy of the slice. The slice now carries a buffer
+of two minimum inverters on each StrongARM output, with the NAND latch behind the second. One inverter
+alone would hand the NAND latch two lows during every precharge. On the schematic the hysteresis fell to
+at most 0.2 mV at the four corners (``slice_hysteresis``).
+
+Complementary trim units
+------------------------
+One-sided units made each step a smaller fraction of a growing node, so the step fell from 7.4 mV at
+the bottom codes to 1.9 mV at the top. Code c now switches c units onto node a and 15 - c onto node b,
+each bit through a buffer whose first inverter drives the node b switches. On the schematic the step is
+flat in code within 3 to 11 % at every corner. With the units alone the step was 6.8 mV, so a fixed
+3.5 um square MIM on each node brought it to 2.2 to 3.5 mV (schematic, ``review/trim_steps.py``).
+
+Trim step over temperature
+--------------------------
+The step follows the StrongARM pair's ID/gm, which grows with temperature, while the preamp gain stays
+nearly constant under the constant-gm bias. Its spread over the corners is 1.56 (2.23 mV at ss_cold on
+the bottom tap, 3.48 mV at ss_hot on the top tap), wider than the window's 1.36. A 2 um pair narrowed
+the spread to 1.22 at the two extreme corners, but tt then came out highest and the node capacitance
+grew, so it was not kept.
+
+Load resistor width
+-------------------
+The kit gives each rppd a 10 nm width error, which is 2 % of a 0.5 um load and about 2 mV at the preamp
+input. The preamp loads are now 2 um wide at the same 5 kohm.
+
+Pair mismatch in the kit's model
+--------------------------------
+Each MOS instance draws its own VT (3.9 mV um/sqrt(WL)) and an absolute length error of 2 nm. A pair's
+VT difference is therefore sqrt(2) larger than the per-device figure that the plan's budget used, and a
+short pair adds a large term from the reverse short-channel slope. The untrimmed spread measured 4.6 to
+4.8 mV with a 16u/0.22u preamp pair, and turning off that pair's mismatch alone moved the worst sample
+from -9.3 to +5.1 mV. A longer, larger pair needs a bias change to keep the top headroom rule and has not
+been made.
+
+Feedthrough at the clock edges
+------------------------------
+With the first release's 25 ohm segments tap 16 moved by 10.08 mV rms at the clock edges. Segments of
+5 ohm brought it to 1.80 mV at tt but left 2.01 mV at ss_hot, where the rppd sheet is at its wcs value and
+warm. The segments are now 4.5 ohm (w = 74 um, l = 1 um, 2.8 mA), giving 1.57 to 1.88 mV.
+
+Input switch without its NMOS
+-----------------------------
+At 1.08 V the NMOS of the old transmission gate had 0.42 V of gate drive at the bottom tap and conducted
+almost nothing (1.8 Mohm um at ss_cold). The series gate and the shunt are now single PMOS devices in one
+n-well tied to inp, which removes the body effect and takes R_on from 18.1 to 10.7 kohm um at 0.6625 V,
+ss_cold. A 12 um device gives 0.89 kohm there.
+
+A low-resistance switch costs the bus
+-------------------------------------
+The 12 um pair with its n-well adds about 37 fF to each slice, on top of the 32 fF that the preamp and the
+StrongARM present through it. The bus carried 1.63 pF at ss_cold on the schematic without the well
+load and 1.97 pF at tt with the extracted slice, so its bandwidth is 378 to 442 MHz against 530 MHz. A
+6 um switch would bring the bus to 1.51 pF but double the delay spread, and the spread comes from the
+switch: with the switch replaced by 1 ohm it is 2.3 ps rms at ss_cold, while R_on falls from 0.89 kohm
+at the bottom tap to 0.24 kohm at the top. Both rows stay open.
+
+The n-well load is lost in extraction
+-------------------------------------
+The schematic first carried a 9 fF capacitor for the input switch's n-well on inp. LVS refuses ideal
+elements, and Magic extracts no well junction, so neither the schematic nor the extracted slice carries
+that load now. The bus and delay figures are optimistic by about 0.28 pF of bus load (13.8 ps of spread
+at ss_cold with the estimate in, against 11.8 ps without).
+
+A second transient in one ngspice session
+-----------------------------------------
+The feedthrough deck first ran a mid-scale transient and then a sine transient in one control section,
+and the second one stopped with "timestep too small" at 69 ps on the ladder's end node. The deck now
+runs one transient in which the sine starts at 10 ns, and takes its reference from the edges before it.
+
+Ladder ends with the heavier ladder
+-----------------------------------
+With 2.8 mA through the ladder, the benches' 1 ohm source resistors drop about 2.8 mV each, so tap 1
+sits near 0.665 V instead of 0.6625 V at tt. slice_trim therefore reads the loaded tap from an operating
+point and measures every threshold against it, not against the nominal level.
+
+Noise total of ngspice
+----------------------
+The first noise estimate of slice_trim read 11 mV rms because it took the square root of
+``onoise_total``. In ngspice 45 that vector is already the integrated rms voltage (it equals the square
+root of the integral of the squared spectrum to within 0.2 %), so it is used as it is.
+
+Kit ntap1 beside a wide n-well
+------------------------------
+The first drawing failed NBL.a six times. The kit's ntap1 PCell draws its own nBuLay, and beside the
+buried layer that the deck generates under a wide n-well it left slivers under 1 um. The n-well taps are
+drawn by the script (1 um n+ active with four contacts) without nBuLay.
+
+Latch-up spacing
+----------------
+LU.a and LU.b failed on rows of more than 20 um with one tap at their start. The script now puts a tap
+before any device that would start more than 12 um from the last one.
+
+A long route stops the StrongARM
+--------------------------------
+With every net that spans rows taken to a Metal4 column at the cell's right edge, soutp and soutn
+carried 94 fF and the extracted slice never decided, although LVS matched. The columns now sit at the
+median of each net's pins, the loads lie flat below the preamp and the StrongARM has a row of its own,
+which brought soutp to about 16 fF.
+
+Coupling moves the threshold
+----------------------------
+Tracks sorted by name put soutp two tracks from clk and outp beside the preamp tail, and the extracted
+threshold moved by about -15 mV against the schematic at tt. The two nets of each pair now run on
+adjacent tracks with two free tracks on either side, the clock takes the track farthest from the
+devices, and the StrongARM is mirrored about its tail. The shift is now about -3.4 mV at tt.
+
+Dummy row between the nodes
+---------------------------
+With the node a and node b rows adjacent, their TopMetal1 bars coupled 7.4 fF between the integrating
+nodes. A row of dummies between them and a row pitch of 5.5 um cut that coupling to 2.6 fF in all.
