@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from appdrop.shared_spice import Spice, SpiceError
+from appdrop.slice_trim import SearchError, bisect_threshold
 from review.common import (BUILD, CELLS, PLOTS, cells_fingerprint, corner_vdd, header_file, leaf_netlist, python,
                            report, run_commands, spice_init, table)
 
@@ -69,10 +70,6 @@ ct t vss 10f
 """
 
 
-class SearchError(RuntimeError):
-    pass
-
-
 def split_slice():
     """The slice with the trim array's cal on a port of its own (caltrim), read from cells/slice.spice.
 
@@ -105,19 +102,6 @@ def split_slice():
     return "\n".join(lines) + "\n\n" + "\n\n".join(others) + "\n"
 
 
-def bisect_threshold(is_above, low, high, steps=BISECTIONS):
-    """Input level at which the comparator turns, from is_above(level) -> bool; the ends must disagree."""
-    if is_above(low) or not is_above(high):
-        raise SearchError(f"the threshold is not between {low * 1e3:.1f} and {high * 1e3:.1f} mV")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if is_above(middle):
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
-
-
 class TrimBench:
     """One slice in libngspice; the tap and every setting are changed with alterparam."""
 
@@ -145,7 +129,7 @@ class TrimBench:
 
     def threshold(self, code, cal=False, previous="low"):
         kick = {"low": -KICK, "high": KICK}[previous]
-        return bisect_threshold(lambda trial: self.decide(trial, code, cal, kick), -SPAN, SPAN)
+        return bisect_threshold(lambda trial: self.decide(trial, code, cal, kick), -SPAN, SPAN, BISECTIONS)
 
     def set_tap(self, tap):
         self.spice.command(f"alterparam vtap={tap:.9g}")
