@@ -93,7 +93,9 @@ One-sided units made each step a smaller fraction of a growing node, so the step
 the bottom codes to 1.9 mV at the top. Code c now switches c units onto node a and 15 - c onto node b,
 each bit through a buffer whose first inverter drives the node b switches. On the schematic the step is
 flat in code within 3 to 11 % at every corner. With the units alone the step was 6.8 mV, so a fixed
-3.5 um square MIM on each node brought it to 2.2 to 3.5 mV (schematic, ``review/trim_steps.py``).
+3.5 um square MIM on each node brought it to 2.2 to 3.5 mV (schematic, ``review/trim_steps.py``). The
+fixed loads were later taken out again, because the drawn wiring carries their capacitance (see the
+trim step on the drawn slice below).
 
 Trim step over temperature
 --------------------------
@@ -193,3 +195,25 @@ Dummy row between the nodes
 ---------------------------
 With the node a and node b rows adjacent, their TopMetal1 bars coupled 7.4 fF between the integrating
 nodes. A row of dummies between them and a row pitch of 5.5 um cut that coupling to 2.6 fF in all.
+
+The trim step collapsed on the drawn slice
+------------------------------------------
+The first extracted slice stepped about 0.63 mV a code at tt (code 0 at -7.1 mV, code 15 at +2.4 mV),
+against 2.6 mV on the schematic. An off unit only leaves its node when its floating bottom plate carries
+little capacitance, and the drawn bottom-plate nets carried a great deal: the eight bit-3 units of node a
+had 14.1 fF to their twin group on node b, 13.7 fF to vss and 8.2 fF to the bit-2 group. The units of
+each group now share one Metal5 plate, the groups stand 3.4 um apart, and each group drops straight to
+its switch beside the array, which brought the bit-3 plates to 3.7 and 4.1 fF. The integrating nodes
+themselves carry about 25 fF of wiring, so the fixed 3.5 um loads were removed. The step is now 1.5 to
+3.6 mV at the four corners (extracted, no mismatch). The schematic without the loads steps about 6.8 mV,
+so only extracted runs judge the step from here on.
+
+The drawn StrongARM is slow at ss_cold
+--------------------------------------
+On the drawn slice the StrongARM takes 1.5 times as long as on the schematic (717 against 447 ps from
+the clock to soutn with 10 mV at ss_cold), because its integrating nodes, outputs and buffer inputs
+carry 15 to 25 fF of wiring each against the schematic's 1 to 3 fF estimates. Near its threshold a
+decision then has not reached the SR latch when the clock falls, the latch keeps its previous value, and
+the slice shows 6.9 mV of hysteresis at ss_cold (1.3 to 3.5 mV at the other corners). It is open. A
+trim array placed right above the StrongARM would shorten the 40 um node columns, and switches drawn
+under each unit would make each plate's wiring scale with its units.

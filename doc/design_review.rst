@@ -103,7 +103,8 @@ Review runs
 Four scripts under ``review/`` check the cases above on the schematic cells. ``make review`` runs them
 all, and each one writes its table to ``build/review/NAME.txt`` together with a short hash of the cell
 files it simulated, so that figures from different versions of a cell are never mixed. A run that can't
-simulate or read its results exits non-zero. The figures below are from cells ``4fa987b5ee18``.
+simulate or read its results exits non-zero. The figures below are from cells ``4fa987b5ee18``, the first
+release's schematic. The second release's figures are in the last section.
 
 Preamp headroom
 ~~~~~~~~~~~~~~~
@@ -365,3 +366,105 @@ of the part that will carry it (``signoff/pending``).
        noise in the model's search.
      - not built yet (``case_search_noise``)
 
+
+Review of the first release's circuits
+--------------------------------------
+
+The landed cells and their figures were read as at a design review, and fourteen faults were found
+(numbered on from the plan's review). Each was repaired in the second release. The table gives the run
+that now covers each one and its figure against the budget. "Extracted" figures come from the drawn
+slice that signoff extracts, "schematic" ones from the cell netlists. Figures without a run name come
+from the development runs named in ``doc/design_notes.rst``; the CI run's own figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 24 42
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by, and the figure
+   * - 16
+     - The NAND latch loaded the two StrongARM outputs by its state, so a slice favoured its last
+       decision by 2.4 to 6.7 mV.
+     - A buffer of two equal inverters on each StrongARM output ahead of the latch. slice_trim takes
+       each threshold after a low and after a high decision and reports the worse.
+     - ``slice_hysteresis`` (row ``hysteresis``, 0.5 mV). Schematic 0, 0.16, 0.20 and 0 mV at tt,
+       ss_cold, ss_hot and ff_cold, met. Extracted 1.3 to 1.8 mV at tt and 6.9 mV at ss_cold, missed,
+       because the drawn StrongARM does not finish near its threshold before the clock falls. Open.
+   * - 17
+     - One-sided trim units gave a step falling from 7.4 to 1.9 mV with code and a range of +16.2 mV.
+     - Complementary units, code c on node a and 15 - c on node b.
+     - Trim-step runs on the extracted slice (0.6625 V tap): monotonic at every corner, step 1.99 to
+       3.48 mV (tt), 1.52 to 2.66 (ss_cold), 2.07 to 3.59 (ss_hot), 1.84 to 3.32 (ff_cold), range
+       about -19 to +17 mV at tt and -13 to +15 mV at ss_cold against 4.4 sigma = 20 to 21 mV. Window
+       and range missed (``budget_trim_step``, ``budget_offset_sigma``).
+   * - 18
+     - The series gate measured 4.5 kohm at 0.6625 V at ss_cold, so the delay from the bus to the
+       preamp spread by 49 ps rms over the taps.
+     - Single PMOS series gate and shunt, 12 um, in one n-well tied to inp: 0.89 kohm at ss_cold.
+     - ``slice_delay`` (row ``delay_spread``, 10 ps): schematic 11.8 ps at ss_cold, 10.2 ps at ss_hot,
+       5.3 ps at ff_cold; extracted 10.2 ps at tt. Missed by 2 ps, open.
+   * - 19
+     - Tap feedthrough of 7.26 mV rms at tap 16 (10 mV at the clock edges).
+     - 4.5 ohm ladder segments (2.8 mA, 1.1 mW).
+     - ``feedthrough`` (row ``feedthrough``, 2 mV): 1.68, 1.68, 1.88 and 1.57 mV at tt, ss_cold,
+       ss_hot and ff_cold, met. The ff, 1.08 V, 100 C crossing gives 2.37 mV (``doc/crossings.rst``).
+   * - 20
+     - Trim bits and cal drove analog switch gates straight from the top's ports.
+     - Two inverters on each trim bit and on cal inside the slice, and a cal buffer in the top.
+     - Reading of ``cells/trim_array.spice``, ``cells/slice.spice`` and ``cells/appdrop.spice``.
+   * - 21
+     - The top took one shared trim code after a failure blamed on subcircuits of more than 100 ports.
+     - 124 trim inputs. The cause was a node named like a header .param past the 100th node of an
+       instance line, and the benches' nodes are renamed.
+     - ``tests/cases/numparam_collision.sp`` with ``tests/test_netlist_names.py``, which also scans
+       every bench and cell. adc_ramp and adc_sine run the 124-input top.
+   * - 22
+     - Preamp gain 2.7 to 3.1 and untrimmed sigma 4.4 to 5.4 mV.
+     - Pair 16u/0.22u, StrongARM pair 8u/0.2u, 2 um loads.
+     - ``review/headroom.py`` (schematic): gain 2.89 to 3.43 against 4 to 5, missed. Untrimmed sigma
+       4.62 to 4.78 mV at tt and ss_cold (16 samples, schematic) against 3.5 mV, missed; the kit's
+       per-device VT and length mismatch of the short pair dominates. Open (``budget_headroom``,
+       ``budget_offset_sigma``).
+   * - 23
+     - Converter runs took 10 to 12 s/ns.
+     - KLU, reltol 1e-3 and a 100 ps step limit on the converter benches.
+     - ``make settings`` (``review/settings.py``): a whole tt ramp under both settings, transitions
+       compared by ``appdrop.measure compare``. Results in the README.
+   * - 24
+     - Comments that the figures contradicted.
+     - Corrected with the new figures (gain, unit size and count, pair sizes, 6.2 pF of gates on vbias).
+     - Reading of the cells.
+   * - 25
+     - One inverter on each StrongARM output would give the NAND latch two lows in every precharge.
+     - Two inverters a side.
+     - ``slice_decide`` in ``signoff/slice.toml`` (extracted, 0 wrong decisions at tt) and the
+       converter benches.
+   * - 26
+     - A complementary code moves one unit, so the step is two units' worth, and the smallest drawable
+       unit is about 2.3 fF.
+     - The half step is one whole unit on node b, and the step is set by the node capacitance.
+     - Trim-step runs on the extracted slice: half step 0.30 to 0.44 of the local step against 0.4 to
+       0.6, missed (``budget_trim_step``).
+   * - 27
+     - At 4.6 mV with 1 mV of noise and eleven votes, 3 % of slices end above 3 mV.
+     - Step window 2.2 to 3.0 mV; slice_trim takes eleven votes a bit with seeded noise.
+     - slice_trim: noise estimated from .noise at 0.24 to 0.43 mV rms (preamp only, an estimate);
+       residual rows in the README.
+   * - 28
+     - Two noisy searches of one offset end a code apart in about a tenth of slices.
+     - The model's level is taken at the code that each slice froze.
+     - Not built yet (model, third release).
+   * - 29
+     - The SNDR allowance ignored the bus loss, and the aperture spread and feedthrough budgets were
+       loose.
+     - Aperture 10 ps rms, feedthrough 2 mV at the clock edges, about 5 ohm segments.
+     - ``feedthrough`` gives a bus loss of 1.15 to 1.27 dB at 240 MHz against the 0.9 dB in the
+       allowance; ``slice_delay`` as in 18. The model is not built yet (``case_sndr_feedthrough``).
+
+The bus (fault 10 of the plan's review) carries 1.63 pF at ss_cold on the schematic and 1.97 pF at tt
+with the extracted slice, so its bandwidth is 378 to 442 MHz against 530 MHz (row ``bus_bandwidth``,
+open). The StrongARM's regeneration time constant is 89 ps at ss_cold on the schematic against 40 ps,
+and its clock-to-output delay at 1 mV is 979 ps against 450 ps (``latch_tau``, rows ``latch_tau`` and
+``clock_to_t``, open).

@@ -45,3 +45,31 @@ lower untrimmed offset, from larger StrongARM cross-coupled devices or more prea
 a trim whose step does not depend on the code, for example units switched between the two nodes
 rather than only on one. Until then the row stays open in signoff/pending. The full CI run of the kept design gave 3.98 mV
 (ff_cold, 1.0375 V tap, sample 6), which is its figure there.
+
+The second release changed the design behind the row, so its attempts are counted afresh.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Slice
+     - Worst residual
+     - Where
+     - Untrimmed sigma
+   * - 4
+     - schematic, complementary units, latch output buffers, eleven votes a bit with noise (development
+       runs, 2 to 4 samples)
+     - 2.15 mV
+     - tt, 1.0375 V tap (1.13 mV at ss_cold)
+     - 5.3 to 5.6 mV (4 samples)
+   * - 5
+     - drawn and extracted, trim array redrawn without fixed loads (development runs, 2 samples)
+     - 3.01 mV
+     - ss_cold, 0.6625 V tap (0.35 mV at tt)
+     - not taken
+
+Attempt 4 met the row on the schematic in the samples that were run, but the schematic no longer decides
+it. On the drawn slice the search itself works (the frozen thresholds sit within about 1 mV of the tap at
+tt), but at ss_cold the slice keeps its previous decision within about 3.5 mV on each side of its
+threshold, and slice_trim reports the worse of the two thresholds. The row stays open until the drawn
+StrongARM is fast enough at ss_cold (design notes, "The drawn StrongARM is slow at ss_cold").
