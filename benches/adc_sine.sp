@@ -12,7 +12,8 @@
 vsrc vsrc 0 sin({(vrefl+vrefh)/2} {(vrefh-vrefl+lsb)/2} {1/(stop-start)} {start} 0 -90)
 rsrc vsrc vin 200
 
-* KLU, reltol 1e-3 and a 100 ps step limit: the same codes as the tight settings on a whole tt ramp
+* KLU, reltol 1e-3 and a 100 ps step limit gave the same codes as the tight settings on a whole tt ramp
+* of the first release's cells
 .options klu reltol=1e-3
 .tran 20p {stop+2.75*period} 0 100p
 
@@ -22,5 +23,7 @@ set wr_vecnames
 save v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(vsrc) v(supply)
 run
 wrdata codes.txt v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(vsrc) v(supply)
+* ngspice -b would run the .tran line a second time after this block
+quit
 .endc
 .end

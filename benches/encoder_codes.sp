@@ -202,6 +202,8 @@ end
 let t_to_q_ps = worst*1e12
 echo "encoder_errors = $&errors"
 echo "t_to_q_ps = $&t_to_q_ps"
+* ngspice -b would run the .tran line a second time after this block
+quit
 .endc
 
 .end

@@ -217,3 +217,10 @@ decision then has not reached the SR latch when the clock falls, the latch keeps
 the slice shows 6.9 mV of hysteresis at ss_cold (1.3 to 3.5 mV at the other corners). It is open. A
 trim array placed right above the StrongARM would shorten the 40 um node columns, and switches drawn
 under each unit would make each plate's wiring scale with its units.
+
+Every converter ramp ran twice
+------------------------------
+A CI run showed the tt ramp writing its record after 48 minutes and then starting a second transient.
+``ngspice -b`` executes the deck's .control block, whose ``run`` performs the .tran analysis, and then
+runs the deck's .tran line once more on its own. The first release's ramps, sine and encoder bench
+therefore cost twice their simulation. Each of those control blocks now ends with ``quit``.

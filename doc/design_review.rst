@@ -431,7 +431,9 @@ from the development runs named in ``doc/design_notes.rst``; the CI run's own fi
      - Converter runs took 10 to 12 s/ns.
      - KLU, reltol 1e-3 and a 100 ps step limit on the converter benches.
      - ``make settings`` (``review/settings.py``): a whole tt ramp under both settings, transitions
-       compared by ``appdrop.measure compare``. Results in the README.
+       compared by ``appdrop.measure compare``. On the first release's cells both gave 0 code errors
+       and transitions at most one ramp step apart (2.7 times faster). The run on this release's cells
+       was stopped before it ended (``settings_comparison`` in ``signoff/pending``).
    * - 24
      - Comments that the figures contradicted.
      - Corrected with the new figures (gain, unit size and count, pair sizes, 6.2 pF of gates on vbias).
