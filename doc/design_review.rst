@@ -408,8 +408,9 @@ from the development runs named in ``doc/design_notes.rst``; the CI run's own fi
    * - 19
      - Tap feedthrough of 7.26 mV rms at tap 16 (10 mV at the clock edges).
      - 4.5 ohm ladder segments (2.8 mA, 1.1 mW).
-     - ``feedthrough`` (row ``feedthrough``, 2 mV): 1.68, 1.68, 1.88 and 1.57 mV at tt, ss_cold,
-       ss_hot and ff_cold, met. The ff, 1.08 V, 100 C crossing gives 2.37 mV (``doc/crossings.rst``).
+     - ``feedthrough`` (row ``feedthrough``, 2 mV): schematic 1.68, 1.68, 1.88 and 1.57 mV at tt,
+       ss_cold, ss_hot and ff_cold, met. Extracted 2.64 mV at ss_hot, missed, and the ff, 1.08 V,
+       100 C crossing gives 2.37 mV (``doc/crossings.rst``). Open.
    * - 20
      - Trim bits and cal drove analog switch gates straight from the top's ports.
      - Two inverters on each trim bit and on cal inside the slice, and a cal buffer in the top.
