@@ -214,7 +214,9 @@ On the drawn slice the StrongARM takes 1.5 times as long as on the schematic (71
 the clock to soutn with 10 mV at ss_cold), because its integrating nodes, outputs and buffer inputs
 carry 15 to 25 fF of wiring each against the schematic's 1 to 3 fF estimates. Near its threshold a
 decision then has not reached the SR latch when the clock falls, the latch keeps its previous value, and
-the slice shows 6.9 mV of hysteresis at ss_cold (1.3 to 3.5 mV at the other corners). It is open. A
+the slice shows 6.9 mV of hysteresis at ss_cold (1.3 to 3.5 mV at the other corners). On the converter
+ramp this made neighbouring slices' transitions cross, with 10 code reversals at ss_cold and 8 at ss_hot
+(0 at tt), and the residual offset reached 3.79 mV at ss_cold (CI run of commit 0e4cb81). It is open. A
 trim array placed right above the StrongARM would shorten the 40 um node columns, and switches drawn
 under each unit would make each plate's wiring scale with its units.
 
