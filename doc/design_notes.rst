@@ -216,7 +216,7 @@ carry 15 to 25 fF of wiring each against the schematic's 1 to 3 fF estimates. Ne
 decision then has not reached the SR latch when the clock falls, the latch keeps its previous value, and
 the slice shows 6.9 mV of hysteresis at ss_cold (1.3 to 3.5 mV at the other corners). On the converter
 ramp this made neighbouring slices' transitions cross, with 10 code reversals at ss_cold and 8 at ss_hot
-(0 at tt), and the residual offset reached 3.79 mV at ss_cold (CI run of commit 0e4cb81). It is open. A
+(0 at tt), and the residual offset reached 3.87 mV at ss_cold (CI run of commit 0e4cb81). It is open. A
 trim array placed right above the StrongARM would shorten the 40 um node columns, and switches drawn
 under each unit would make each plate's wiring scale with its units.
 

@@ -55,11 +55,11 @@ doc/design_review.rst where the table says so. That run's verdict line was not r
 | Row | Figure | Limit | Run |
 |---|---|---|---|
 | Codes 0 to 31 in order, 128-cycle ramp at 500 MS/s, trims 1000, tt | 0 errors, 32 codes | 0 | adc_ramp, extracted slice |
-| Codes in order, slow sine over 160 cycles, tt | not read before this text was written | 0 | adc_sine, extracted slice |
+| Codes in order, slow sine over 160 cycles, tt | 0 errors, 32 codes | 0 | adc_sine, extracted slice |
 | Codes in order at ss_cold, ss_hot and ff_cold | 10 reversals at ss_cold, 8 at ss_hot (missed), 0 errors at ff_cold, 32 codes seen at each | 0 | adc_ramp, extracted slice |
 | Codes in order at 750 MS/s, tt (stretch) | not read | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
 | Power at 500 MS/s, supply and ladder, tt | 11.05 mW (8.46, 9.30 and 13.44 mW at ss_cold, ss_hot and ff_cold) | 12 mW | adc_ramp, extracted slice |
-| Residual offset after the search, 16 samples, both end taps | 1.99 mV at tt (32 values); 3.79 mV at ss_cold (missed, 15 values read); ss_hot and ff_cold not read | 3 mV | slice_trim, extracted slice |
+| Residual offset after the search, 16 samples, both end taps | 1.99 mV at tt, 3.87 mV at ss_cold (missed), 2.77 mV at ss_hot, 1.68 mV at ff_cold (22 of 32 values read), 32 values at each other corner | 3 mV | slice_trim, extracted slice |
 | Residual offset at most 2 mV (stretch) | 1.99 mV at tt | 2 mV | slice_trim, extracted slice |
 | Offset sigma before trim | about 3.4 mV at tt and ss_cold | printed | slice_trim, extracted slice |
 | Bias settled within 5 % after the supply ramp | 675 ns at ss_hot (first release figure; the bias is unchanged) | 1000 ns | bias_start, every corner |
