@@ -174,3 +174,25 @@ def converter_core():
     lines += [f"ctap{index} tap{index} vss 4f" for index in range(1, TAPS + 1)]
     lines += [f"ct{index} t{index} vss 5f" for index in range(1, TAPS + 1)]
     return lines
+
+
+def toml_value(item):
+    """A TOML literal of a string, list of strings, boolean or number read from a configuration."""
+    if isinstance(item, str):
+        return f'"{item}"'
+    if isinstance(item, list):
+        return "[" + ", ".join(toml_value(entry) for entry in item) + "]"
+    return str(item).lower() if isinstance(item, bool) else str(item)
+
+
+def table_lines(header, entries):
+    """One TOML table, or array-of-tables entry, with its keys."""
+    return ["", header] + [f"{key} = {toml_value(item)}" for key, item in entries.items()]
+
+
+def cell_sections(project, drawn=True):
+    """The [library], [[cell]] and [spice] sections of a project configuration, the [[cell]] ones only if drawn."""
+    lines = table_lines("[library]", project["library"])
+    for cell in project.get("cell", []) if drawn else []:
+        lines += table_lines("[[cell]]", cell)
+    return lines + table_lines("[spice]", project["spice"])

@@ -4,7 +4,7 @@ import re
 import sys
 import tomllib
 
-from review.common import BUILD, ROOT, run_checked, run_commands
+from review.common import BUILD, ROOT, cell_sections, run_checked, run_commands, table_lines
 
 FOLDER = BUILD / "crossings"
 CONFIG = ROOT / "signoff" / "appdrop.toml"
@@ -30,36 +30,20 @@ BENCHES = {
 }
 
 
-def quoted(values):
-    return "[" + ", ".join(f'"{value}"' for value in values) + "]"
-
-
-def value(item):
-    if isinstance(item, str):
-        return f'"{item}"'
-    if isinstance(item, list):
-        return quoted(item)
-    return str(item).lower() if isinstance(item, bool) else str(item)
-
-
 def config():
     """The project's cells, settings and benches at the crossing corners, with no rows."""
     project = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads(LIMITS.read_text())
     params = limits["corner"][0]["params"]
     lines = ['kind = "models"', f'kit = "{limits["kit"]}"', 'name = "crossings"', "", "[models]",
-             f'no_liberty = "{limits["models"]["no_liberty"]}"', "", "[library]"]
-    lines += [f"{key} = {value(item)}" for key, item in project["library"].items()]
-    for cell in project.get("cell", []):
-        lines += ["", "[[cell]]"] + [f"{key} = {value(item)}" for key, item in cell.items()]
-    lines += ["", "[spice]"] + [f"{key} = {value(item)}" for key, item in project["spice"].items()]
+             f'no_liberty = "{limits["models"]["no_liberty"]}"'] + cell_sections(project)
     for name, (process, vdd, temp, passives) in CROSSINGS.items():
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
                   f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"',
                   "params = {" + ", ".join(f"{key} = {item}" for key, item in params.items()) + "}"]
     for bench in project["bench"]:
         if bench["name"] in BENCHES:
-            lines += ["", "[[bench]]"] + [f"{key} = {value(item)}" for key, item in bench.items()]
+            lines += table_lines("[[bench]]", bench)
     return "\n".join(lines) + "\n"
 
 

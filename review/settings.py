@@ -4,7 +4,7 @@ import re
 import sys
 import tomllib
 
-from review.common import BUILD, ROOT, python, run_checked, run_commands, table
+from review.common import cell_sections, BUILD, ROOT, python, run_checked, run_commands, table
 
 FOLDER = BUILD / "settings"
 CONFIG = ROOT / "signoff" / "appdrop.toml"
@@ -21,10 +21,6 @@ def tight_deck(text):
     return re.sub(r"(?m)^(\.tran .*) 0 100p$", r"\1", text)
 
 
-def quoted(values):
-    return "[" + ", ".join(f'"{value}"' for value in values) + "]"
-
-
 def config(schematic=False):
     """A configuration of the project's cells and settings with the two ramp benches.
 
@@ -32,12 +28,7 @@ def config(schematic=False):
     tight settings takes longer than a working day here).
     """
     project = tomllib.loads(CONFIG.read_text())
-    lines = ['include = "signoff/appdrop.limits.toml"', 'name = "settings"', "", "[library]",
-             f"cells = {quoted(project['library']['cells'])}",
-             f"schematic = \"{project['library']['schematic']}\""]
-    for cell in [] if schematic else project.get("cell", []):
-        lines += ["", "[[cell]]"] + [f'{key} = "{item}"' for key, item in cell.items()]
-    lines += ["", "[spice]", f"options = \"{project['spice']['options']}\""]
+    lines = ['include = "signoff/appdrop.limits.toml"', 'name = "settings"'] + cell_sections(project, not schematic)
     for name in ("fast", "tight"):
         lines += ["", "[[bench]]", f'name = "ramp_{name}"', f'deck = "build/review/settings/ramp_{name}.sp"',
                   f'post = "{python()} -m appdrop.measure codes"', "minutes = 150"]
