@@ -43,37 +43,37 @@ xtail29 tails vbias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.4p ad=1.4p ps=10u p
 xtail30 tails vbias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.4p ad=1.4p ps=10u pd=10u
 
 * 31 StrongARM tail sources, drains at vss as with the clock low
-xarm1 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm2 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm3 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm4 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm5 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm6 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm7 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm8 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm9 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm10 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm11 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm12 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm13 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm14 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm15 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm16 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm17 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm18 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm19 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm20 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm21 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm22 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm23 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm24 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm25 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm26 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm27 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm28 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm29 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm30 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
-xarm31 vss vbias vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=2.0p ad=2.0p ps=16u pd=16u
+xarm1 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm2 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm3 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm4 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm5 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm6 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm7 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm8 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm9 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm10 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm11 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm12 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm13 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm14 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm15 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm16 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm17 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm18 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm19 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm20 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm21 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm22 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm23 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm24 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm25 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm26 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm27 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm28 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm29 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm30 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
+xarm31 vss vbias vss vss sg13_lv_nmos w=36u l=0.5u ng=6 as=3.0p ad=3.0p ps=24u pd=24u
 
 .control
 save i(vsense)

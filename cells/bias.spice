@@ -32,7 +32,7 @@ xn3 ns vbias vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * injection from pg into vbias while ns is high, small because the mirror multiplies its current
 xn4 pg ns vbias vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* decoupling, 1.35 pF beside 6.2 pF of preamp tail and StrongARM source gates
+* decoupling, 1.35 pF beside 8.1 pF of preamp tail and StrongARM source gates
 xc1 vbias vss cap_cmim w=30u l=30u
 
 .ends bias

@@ -208,17 +208,39 @@ themselves carry about 25 fF of wiring, so the fixed 3.5 um loads were removed. 
 3.6 mV at the four corners (extracted, no mismatch). The schematic without the loads steps about 6.8 mV,
 so only extracted runs judge the step from here on.
 
-The drawn StrongARM is slow at ss_cold
---------------------------------------
-On the drawn slice the StrongARM takes 1.5 times as long as on the schematic (717 against 447 ps from
-the clock to soutn with 10 mV at ss_cold), because its integrating nodes, outputs and buffer inputs
-carry 15 to 25 fF of wiring each against the schematic's 1 to 3 fF estimates. Near its threshold a
-decision then has not reached the SR latch when the clock falls, the latch keeps its previous value, and
-the slice shows 6.9 mV of hysteresis at ss_cold (1.3 to 3.5 mV at the other corners). On the converter
-ramp this made neighbouring slices' transitions cross, with 10 code reversals at ss_cold and 8 at ss_hot
-(0 at tt), and the residual offset reached 3.87 mV at ss_cold (CI run of commit 0e4cb81). It is open. A
-trim array placed right above the StrongARM would shorten the 40 um node columns, and switches drawn
-under each unit would make each plate's wiring scale with its units.
+Hysteresis of the drawn slice came from its wiring
+--------------------------------------------------
+The drawn slice of the second release's CI run (commit 0e4cb81) showed 0.94, 4.53, 2.03 and 0.12 mV of
+hysteresis at tt, ss_cold, ss_hot and ff_cold (``slice_hysteresis``, extracted), against 0.08 mV at
+ss_cold on the schematic, and the converter ramp showed 10 code reversals at ss_cold and 8 at ss_hot.
+An earlier version of this note blamed a decision that had not reached the SR latch when the clock
+fell. The waveforms say otherwise: with the input 1 mV from the threshold, after a low and after a
+high previous decision, the StrongARM itself decides the two ways, and at the start of the measured
+evaluation the preamp outputs still differ by about 10 mV between the two cases. They were settling
+from the 30 mV step that forced the previous decision, with a time constant of about 300 ps at ss_cold,
+and the StrongARM outputs still carried about 1 mV of the previous decision. Taking the extracted
+capacitance off one group of nets at a time, the StrongARM outputs and the preamp outputs were the
+nets that counted, and the integrating nodes hardly.
+
+The nets were made smaller and the devices that drive them larger, each step measured with
+``signoff sim ... slice_hysteresis --corner ss_cold`` on the extracted slice:
+
+- stronger buffer stages (1 um, then 2 um NMOS) and a NAND latch of twice the width, and 4 um
+  cross-coupled devices: 3.48 mV;
+- the two nets of each pair one track apart instead of adjacent (outp to outn 9.3 to 4.6 fF, soutp to
+  soutn 4.8 to 2.0 fF): 1.88 mV;
+- each half of the preamp and StrongARM pairs as two devices of two fingers about a shared drain, so
+  each output has half the drain strips (outp 19.8 to 15.6 fF): 1.45 mV;
+- the cross-coupled devices at both ends of the input pair and the clocked tail at the row's end
+  (soutp 17.0 to 15.8 fF): 1.25 mV, and 0.20, 0.20 and 0.12 mV at tt, ss_hot and ff_cold;
+- the StrongARM current limit 36 um instead of 24 um (about 1.5 times the current): 0.66 mV.
+
+Tried and dropped: 3 um output precharge (1.45 to 1.41 mV, and no change at 0.66 mV, for 0.16 mW more
+at tt on a short ramp), 4 um node precharge with an equalising switch between the nodes (4.53 mV, since
+it loads the nodes), 0.3 um cross-coupled NMOS (no gain), twice the current limit (0.59 mV, but the
+bias then settles in 1079 ns at ss_hot against 1000), moving the SR latch to the trim row (no change on
+outp and outn). With 36 um the bias settles in 879 ns at ss_hot (``bias_start``, schematic bias with
+the converter's vbias load). The row ``hysteresis`` stays open at ss_cold.
 
 Every converter ramp ran twice
 ------------------------------

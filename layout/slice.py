@@ -11,24 +11,28 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # Devices: (name, kind, w, l, fingers, drain, gate, source) in um, sizes as in cells/.
-# Pairs are split into single fingers so that their halves interleave.
+# Pairs are split into devices of one or two fingers so that their halves interleave.
 
 
 def inverter(name, output, input_net, width=0.5):
+    """NMOS of the width given and a PMOS twice as wide, split in two fingers from 2 um up so that
+    no PMOS finger is taller than its NMOS."""
     return [(name + "_n", "nmos", width, 0.13, 1, output, input_net, "vss"),
-            (name + "_p", "pmos", 2 * width, 0.13, 1, output, input_net, "vdd")]
+            (name + "_p", "pmos", 2 * width, 0.13, 2 if width >= 1 else 1, output, input_net, "vdd")]
 
 
 def mirrored(device):
     """The same transistor with drain and source strips exchanged, as seen in a mirror."""
     name, kind, w, l, fingers, drain, gate, source = device
+    if fingers % 2 == 0:
+        return device  # source, drain, source: its own mirror image
     return name, kind, w, l, fingers, source, gate, drain
 
 
-def interleave(prefix, pattern, w, l, halves, tail):
-    """Single fingers of a pair in the order given, the right half mirrored; halves maps a and b to
+def interleave(prefix, pattern, w, l, halves, tail, fingers=1):
+    """Devices of a pair in the order given, the right half mirrored; halves maps a and b to
     (drain, gate)."""
-    units = [("%s_%s%d" % (prefix, side, index), "nmos", w, l, 1, *halves[side], tail)
+    units = [("%s_%s%d" % (prefix, side, index), "nmos", w, l, fingers, *halves[side], tail)
              for index, side in enumerate(pattern)]
     return units[:len(units) // 2] + [mirrored(unit) for unit in units[len(units) // 2:]]
 
@@ -49,36 +53,40 @@ SWITCH = [("series", "pmos", 12, 0.13, 4, "vin", "calt", "inp"),
 REPLICA = [("replica_series", "pmos", 12, 0.13, 4, "tap", "vss", "inn"),
            ("replica_shunt", "pmos", 12, 0.13, 4, "tap", "vdd", "inn")]
 
+# Each half of a pair is two devices of two fingers about a shared drain, so that each output has
+# two drain strips to wire rather than four.
 PREAMP = ([("pre_tail", "nmos", 8, 1, 2, "pre_tail", "vbias", "vss")]
-          + interleave("pre", "abbaabba", 4, 0.22, {"a": ("outn", "inp"), "b": ("outp", "inn")}, "pre_tail"))
+          + interleave("pre", "abba", 8, 0.22, {"a": ("outn", "inp"), "b": ("outp", "inn")}, "pre_tail", 2))
 # loads: (name, w, l, left end, right end)
 LOADS = [("pre_r1", 2, 38, "outn", "vdd"), ("pre_r2", 2, 38, "outp", "vdd")]
 
-# StrongARM and its output buffers, mirrored about the clocked tail
-ARM_CORE = (interleave("arm", "abbaabba", 2, 0.2, {"a": ("nodea", "outp"), "b": ("nodeb", "outn")}, "arm_tail"))
-ARM_NMOS = ([("arm_m5", "nmos", 2, 0.13, 1, "soutn", "soutp", "nodea")] + ARM_CORE[:4]
-            + [("arm_clock", "nmos", 8, 0.13, 4, "arm_tail", "clk", "arm_source"),
-               # eight fingers where the schematic has four, so that the row is no taller than the pair
-               ("arm_limit", "nmos", 24, 0.5, 8, "arm_source", "vbias", "vss")]
-            + ARM_CORE[4:] + [mirrored(("arm_m6", "nmos", 2, 0.13, 1, "soutp", "soutn", "nodeb"))])
+# StrongARM and its output buffers, mirrored about the input pair
+ARM_CORE = (interleave("arm", "abba", 4, 0.2, {"a": ("nodea", "outp"), "b": ("nodeb", "outn")}, "arm_tail", 2))
+# The cross-coupled pair stands at both ends of the input pair, so that soutp and soutn span only the
+# pair; the clocked tail and its current limit stand apart at the row's end.
+ARM_NMOS = ([("arm_m5", "nmos", 4, 0.13, 2, "soutn", "soutp", "nodea")] + ARM_CORE
+            + [("arm_m6", "nmos", 4, 0.13, 2, "soutp", "soutn", "nodeb")])
+ARM_TAIL = [("arm_clock", "nmos", 8, 0.13, 4, "arm_tail", "clk", "arm_source"),
+            # twelve fingers where the schematic has six, so that the row is no taller than before
+            ("arm_limit", "nmos", 36, 0.5, 12, "arm_source", "vbias", "vss")]
 ARM_PMOS_LEFT = [("arm_m11", "pmos", 1, 0.13, 1, "nodea", "clk", "vdd"),
                  ("arm_m9", "pmos", 1, 0.13, 1, "soutn", "clk", "vdd"),
-                 ("arm_m7", "pmos", 2, 0.13, 1, "soutn", "soutp", "vdd")]
-ARM_PMOS_RIGHT = [mirrored(("arm_m8", "pmos", 2, 0.13, 1, "soutp", "soutn", "vdd")),
+                 ("arm_m7", "pmos", 4, 0.13, 2, "soutn", "soutp", "vdd")]
+ARM_PMOS_RIGHT = [mirrored(("arm_m8", "pmos", 4, 0.13, 2, "soutp", "soutn", "vdd")),
                   mirrored(("arm_m10", "pmos", 1, 0.13, 1, "soutp", "clk", "vdd")),
                   mirrored(("arm_m12", "pmos", 1, 0.13, 1, "nodeb", "clk", "vdd"))]
-BUFFERS_LEFT = inverter("buffer_n2", "setn", "soutn1") + inverter("buffer_n1", "soutn1", "soutn")
+BUFFERS_LEFT = inverter("buffer_n2", "setn", "soutn1", 2) + inverter("buffer_n1", "soutn1", "soutn", 1)
 BUFFERS_RIGHT = [mirrored(device) for device in
-                 inverter("buffer_p1", "soutp1", "soutp") + inverter("buffer_p2", "setp", "soutp1")]
+                 inverter("buffer_p1", "soutp1", "soutp", 1) + inverter("buffer_p2", "setp", "soutp1", 2)]
 
-LATCH = [("set_na", "nmos", 1.6, 0.13, 1, "q", "setn", "set_s"),
-         ("set_nb", "nmos", 1.6, 0.13, 1, "set_s", "q_n", "vss"),
-         ("reset_na", "nmos", 1.6, 0.13, 1, "q_n", "setp", "reset_s"),
-         ("reset_nb", "nmos", 1.6, 0.13, 1, "reset_s", "q", "vss"),
-         ("set_pa", "pmos", 1.2, 0.13, 1, "q", "setn", "vdd"),
-         ("set_pb", "pmos", 1.2, 0.13, 1, "q", "q_n", "vdd"),
-         ("reset_pa", "pmos", 1.2, 0.13, 1, "q_n", "setp", "vdd"),
-         ("reset_pb", "pmos", 1.2, 0.13, 1, "q_n", "q", "vdd"),
+LATCH = [("set_na", "nmos", 3.2, 0.13, 2, "q", "setn", "set_s"),
+         ("set_nb", "nmos", 3.2, 0.13, 2, "set_s", "q_n", "vss"),
+         ("reset_na", "nmos", 3.2, 0.13, 2, "q_n", "setp", "reset_s"),
+         ("reset_nb", "nmos", 3.2, 0.13, 2, "reset_s", "q", "vss"),
+         ("set_pa", "pmos", 2.4, 0.13, 2, "q", "setn", "vdd"),
+         ("set_pb", "pmos", 2.4, 0.13, 2, "q", "q_n", "vdd"),
+         ("reset_pa", "pmos", 2.4, 0.13, 2, "q_n", "setp", "vdd"),
+         ("reset_pb", "pmos", 2.4, 0.13, 2, "q_n", "q", "vdd"),
          ("out_n", "nmos", 2, 0.13, 1, "t", "q_n", "vss"),
          ("out_p", "pmos", 4, 0.13, 1, "t", "q_n", "vdd")]
 
@@ -171,8 +179,9 @@ def track_order(near, far=None, top_near=False):
     then the nets with many pins, so that their verticals stay short. The clock and the nets reached
     from the far side (the trim array's) run farthest away.
 
-    The two nets of a pair run side by side with two empty tracks on either side (None). Any other net
-    then lies about as far from one as from the other."""
+    The two nets of a pair run one empty track apart, with two empty tracks on either side (None). Any
+    other net then lies about as far from one as from the other, and the pair's own coupling, which a
+    decision drives in antiphase, stays small."""
     far = far or {}
     nets = sorted(set(near) | set(far), key=lambda net: (net == "clk", net in far and net not in near,
                                                          net not in CRITICAL, -near.get(net, 0), net))
@@ -180,7 +189,7 @@ def track_order(near, far=None, top_near=False):
     for net in nets:
         if PARTNER.get(net) in nets:
             if net not in order:
-                order += [None, None, net, PARTNER[net], None, None]
+                order += [None, None, net, None, PARTNER[net], None, None]
         else:
             order.append(net)
     order = [net for index, net in enumerate(order) if net or index < 2 or order[index - 1] or order[index - 2]]
@@ -486,10 +495,10 @@ def draw():
     _, y = layout.loads(0)
     _, y = layout.row([("inp", SWITCH), ("inn", REPLICA), (None, PREAMP),
                        (None, kind_of(CAL_INVERTERS + LATCH, "nmos")), ("vdd", kind_of(CAL_INVERTERS + LATCH, "pmos"))], y)
-    # StrongARM row shifted so that its pair lies over the preamp's outputs
+    # StrongARM row shifted so that its pair lies over the preamp's pair
     _, y = layout.row([(None, kind_of(BUFFERS_LEFT, "nmos")), ("vdd", kind_of(BUFFERS_LEFT, "pmos") + ARM_PMOS_LEFT),
                        (None, ARM_NMOS), ("vdd", ARM_PMOS_RIGHT + kind_of(BUFFERS_RIGHT, "pmos")),
-                       (None, kind_of(BUFFERS_RIGHT, "nmos"))], y, x=layout.where["pre_tail"] - 12)
+                       (None, kind_of(BUFFERS_RIGHT, "nmos")), (None, ARM_TAIL)], y, x=layout.where["pre_tail"] - 23)
     # each trim switch right below the drop of its units
     _, _, drops = trim_groups()
     bottom = {"switch_a%d" % bit: "a%d" % bit for bit in range(4)}
