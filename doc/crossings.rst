@@ -33,7 +33,11 @@ these.
 ``make crossings`` (``review/crossings.py``) writes a configuration with the project's cells, settings and
 benches at these corners and runs ``signoff sim`` on each bench there. The slice is the drawn one,
 extracted, as it stood between 03:45 and 04:10 of the day of this run, before the last redraw of the trim
-array, which does not touch the input network or the bias. The figures below are from those runs.
+array, which does not touch the input network or the bias. The figures below are from those runs. They
+predate the repair of the slice's hysteresis (stronger output buffers and NAND latch, 4 um
+cross-coupled devices, a 1.5 times larger StrongARM current limit on vbias and a redrawn StrongARM
+row, ``doc/design_notes.rst``), which was not run at the crossings; the bias now carries 8.1 pF of
+gates rather than 6.2 pF, so its start-up figures here are low.
 
 .. list-table::
    :header-rows: 1

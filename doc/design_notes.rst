@@ -53,7 +53,8 @@ Bias settling under its real load
 The first bias reference settled 877 ns after the supply ramp at ss_hot, because vbias carries several
 picofarads of tail gates and a beta multiplier approaches its operating point slowly. The output branch
 was doubled. A 4 um mirror PMOS needed 0.77 V of VSG at ss_hot and left the K = 4 devices 0.17 V, so it
-was widened to 8 um. With the final StrongARM current sources on vbias the worst case is 675 ns at ss_hot.
+was widened to 8 um. With the 24 um StrongARM current sources on vbias the worst case was 675 ns at
+ss_hot; with the 36 um sources of the hysteresis repair it is 879 ns (bias_start, CI-like run of commit 3b40c79 on a clean clone).
 
 The shared ngspice library reads no .spiceinit
 ----------------------------------------------
@@ -240,7 +241,12 @@ at tt on a short ramp), 4 um node precharge with an equalising switch between th
 it loads the nodes), 0.3 um cross-coupled NMOS (no gain), twice the current limit (0.59 mV, but the
 bias then settles in 1079 ns at ss_hot against 1000), moving the SR latch to the trim row (no change on
 outp and outn). With 36 um the bias settles in 879 ns at ss_hot (``bias_start``, schematic bias with
-the converter's vbias load). The row ``hysteresis`` stays open at ss_cold.
+the converter's vbias load).
+
+In the CI-like run of commit 3b40c79 on a clean clone the drawn slice gives 0.23, 0.66, 0.20 and 0.16 mV at tt, ss_cold, ss_hot and ff_cold, the
+ramp takes every code in order with 0 reversals at all four corners, the residual offset is at most
+1.99 mV, and the power at tt is 11.58 mW. The row ``hysteresis`` stays open at ss_cold, where taking the
+extracted capacitance off the preamp outputs alone brought it to 0.23 mV in a development run.
 
 Every converter ramp ran twice
 ------------------------------

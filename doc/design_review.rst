@@ -390,27 +390,32 @@ from the development runs named in ``doc/design_notes.rst``; the CI run's own fi
      - A buffer of two equal inverters on each StrongARM output ahead of the latch. slice_trim takes
        each threshold after a low and after a high decision and reports the worse.
      - ``slice_hysteresis`` (row ``hysteresis``, 0.5 mV). Schematic 0, 0.16, 0.20 and 0 mV at tt,
-       ss_cold, ss_hot and ff_cold, met. Extracted 1.3 to 1.8 mV at tt and 6.9 mV at ss_cold, missed,
-       because the drawn StrongARM does not finish near its threshold before the clock falls. Open.
+       ss_cold, ss_hot and ff_cold, met. Extracted, CI-like run of commit 3b40c79: 0.23, 0.66, 0.20 and 0.16 mV, missed at
+       ss_cold, after the repair of the drawn wiring in the design notes ("Hysteresis of the drawn
+       slice came from its wiring"; 0.94 to 4.53 mV before it). Open at ss_cold.
    * - 17
      - One-sided trim units gave a step falling from 7.4 to 1.9 mV with code and a range of +16.2 mV.
      - Complementary units, code c on node a and 15 - c on node b.
-     - Trim-step runs on the extracted slice (0.6625 V tap): monotonic at every corner, step 1.99 to
-       3.48 mV (tt), 1.52 to 2.66 (ss_cold), 2.07 to 3.59 (ss_hot), 1.84 to 3.32 (ff_cold), range
-       about -19 to +17 mV at tt and -13 to +15 mV at ss_cold against 4.4 sigma = 20 to 21 mV. Window
-       and range missed (``budget_trim_step``, ``budget_offset_sigma``).
+     - Trim-step development runs on the extracted slice after the hysteresis repair (0.6625 V tap, no
+       mismatch, threshold after a low and a high decision at every code): monotonic at every corner,
+       step 2.54 to 3.79 mV (tt), 1.91 to 2.89 (ss_cold), 2.42 to 3.71 (ss_hot), 2.38 to 3.59
+       (ff_cold), range -22.7 to +20.2 mV at tt and -17.5 to +15.4 mV at ss_cold against 4.4 sigma =
+       13 to 14 mV of the extracted spread. Range met, window missed (``budget_trim_step``); the top
+       tap was not run.
    * - 18
      - The series gate measured 4.5 kohm at 0.6625 V at ss_cold, so the delay from the bus to the
        preamp spread by 49 ps rms over the taps.
      - Single PMOS series gate and shunt, 12 um, in one n-well tied to inp: 0.89 kohm at ss_cold.
      - ``slice_delay`` (row ``delay_spread``, 10 ps): schematic 11.8 ps at ss_cold, 10.2 ps at ss_hot,
-       5.3 ps at ff_cold; extracted 10.2 ps at tt. Missed by 2 ps, open.
+       5.3 ps at ff_cold; extracted (CI-like run of commit 3b40c79) 9.4, 13.7, 13.7 and 6.9 ps at tt, ss_cold, ss_hot and
+       ff_cold. Missed at the slow corners, open.
    * - 19
      - Tap feedthrough of 7.26 mV rms at tap 16 (10 mV at the clock edges).
      - 4.5 ohm ladder segments (2.8 mA, 1.1 mW).
      - ``feedthrough`` (row ``feedthrough``, 2 mV): schematic 1.68, 1.68, 1.88 and 1.57 mV at tt,
-       ss_cold, ss_hot and ff_cold, met. Extracted 2.64 mV at ss_hot, missed, and the ff, 1.08 V,
-       100 C crossing gives 2.37 mV (``doc/crossings.rst``). Open.
+       ss_cold, ss_hot and ff_cold, met. Extracted (CI-like run of commit 3b40c79) 2.30, 2.35 and 2.53 mV at tt, ss_cold and
+       ss_hot, missed, and the ff, 1.08 V, 100 C crossing gave 2.37 mV on the previous draw
+       (``doc/crossings.rst``). Open.
    * - 20
      - Trim bits and cal drove analog switch gates straight from the top's ports.
      - Two inverters on each trim bit and on cal inside the slice, and a cal buffer in the top.
@@ -425,9 +430,9 @@ from the development runs named in ``doc/design_notes.rst``; the CI run's own fi
      - Preamp gain 2.7 to 3.1 and untrimmed sigma 4.4 to 5.4 mV.
      - Pair 16u/0.22u, StrongARM pair 8u/0.2u, 2 um loads.
      - ``review/headroom.py`` (schematic): gain 2.89 to 3.43 against 4 to 5, missed. Untrimmed sigma
-       4.62 to 4.78 mV at tt and ss_cold (16 samples, schematic) against 3.5 mV, missed; the kit's
-       per-device VT and length mismatch of the short pair dominates. Open (``budget_headroom``,
-       ``budget_offset_sigma``).
+       4.62 to 4.78 mV at tt and ss_cold (16 samples, schematic) against 3.5 mV, missed on the
+       schematic; on the extracted slice (slice_trim, CI-like run of commit 3b40c79) 2.9 to 3.2 mV at all four corners, met.
+       The gain stays open (``budget_headroom``).
    * - 23
      - Converter runs took 10 to 12 s/ns.
      - KLU, reltol 1e-3 and a 100 ps step limit on the converter benches.
@@ -437,7 +442,8 @@ from the development runs named in ``doc/design_notes.rst``; the CI run's own fi
        was stopped before it ended (``settings_comparison`` in ``signoff/pending``).
    * - 24
      - Comments that the figures contradicted.
-     - Corrected with the new figures (gain, unit size and count, pair sizes, 6.2 pF of gates on vbias).
+     - Corrected with the new figures (gain, unit size and count, pair sizes, 6.2 pF of gates on vbias,
+       8.1 pF since the hysteresis repair).
      - Reading of the cells.
    * - 25
      - One inverter on each StrongARM output would give the NAND latch two lows in every precharge.
@@ -448,8 +454,8 @@ from the development runs named in ``doc/design_notes.rst``; the CI run's own fi
      - A complementary code moves one unit, so the step is two units' worth, and the smallest drawable
        unit is about 2.3 fF.
      - The half step is one whole unit on node b, and the step is set by the node capacitance.
-     - Trim-step runs on the extracted slice: half step 0.30 to 0.44 of the local step against 0.4 to
-       0.6, missed (``budget_trim_step``).
+     - Trim-step runs on the extracted slice before the hysteresis repair: half step 0.30 to 0.44 of
+       the local step against 0.4 to 0.6, missed (``budget_trim_step``); not rerun since.
    * - 27
      - At 4.6 mV with 1 mV of noise and eleven votes, 3 % of slices end above 3 mV.
      - Step window 2.2 to 3.0 mV; slice_trim takes eleven votes a bit with seeded noise.
@@ -463,11 +469,13 @@ from the development runs named in ``doc/design_notes.rst``; the CI run's own fi
      - The SNDR allowance ignored the bus loss, and the aperture spread and feedthrough budgets were
        loose.
      - Aperture 10 ps rms, feedthrough 2 mV at the clock edges, about 5 ohm segments.
-     - ``feedthrough`` gives a bus loss of 1.15 to 1.27 dB at 240 MHz against the 0.9 dB in the
-       allowance; ``slice_delay`` as in 18. The model is not built yet (``case_sndr_feedthrough``).
+     - ``feedthrough`` gives a bus loss of 1.15 to 1.27 dB at 240 MHz on the schematic and 1.38 to
+       1.51 dB on the extracted slice (CI-like run of commit 3b40c79) against the 0.9 dB in the allowance; ``slice_delay`` as in 18. The model is not built yet (``case_sndr_feedthrough``).
 
-The bus (fault 10 of the plan's review) carries 1.63 pF at ss_cold on the schematic and 1.97 pF at tt
-with the extracted slice, so its bandwidth is 378 to 442 MHz against 530 MHz (row ``bus_bandwidth``,
-open). The StrongARM's regeneration time constant is 89 ps at ss_cold on the schematic against 40 ps,
-and its clock-to-output delay at 1 mV is 979 ps against 450 ps (``latch_tau``, rows ``latch_tau`` and
-``clock_to_t``, open).
+The bus (fault 10 of the plan's review) carries 1.63 pF at ss_cold on the schematic and 1.84 to
+1.99 pF with the extracted slice (CI-like run of commit 3b40c79), so its bandwidth is 373 to 398 MHz against 530 MHz (row
+``bus_bandwidth``, open). The StrongARM's regeneration time constant on the extracted slice in that run
+is 39.8, 95.0, 73.6 and 24.2 ps at tt, ss_cold, ss_hot and ff_cold against 40 ps, and its
+clock-to-output delay at 1 mV is 694, 1176, 1101 and 489 ps against 450 ps (``latch_tau``, rows
+``latch_tau`` and ``clock_to_t``, open). The ramp still takes every code in order at every corner in
+that run, since the register samples t one period after the decision.

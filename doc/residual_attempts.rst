@@ -67,9 +67,23 @@ The second release changed the design behind the row, so its attempts are counte
      - 3.01 mV
      - ss_cold, 0.6625 V tap (0.35 mV at tt)
      - not taken
+   * - 6
+     - drawn and extracted, with the hysteresis repair of the design notes ("Hysteresis of the drawn
+       slice came from its wiring"): stronger output buffers and NAND latch, 4 um cross-coupled
+       devices, 1.5 times the StrongARM current limit, redrawn StrongARM row (CI-like run of commit 3b40c79 on a clean clone, 16 samples, both end
+       taps, four corners)
+     - 1.99 mV (0 of 128 values above 2 mV)
+     - ff_cold and ss_hot, 1.0375 V tap (1.84 mV at tt, 1.37 mV at ss_cold)
+     - 2.9 to 3.2 mV
 
 Attempt 4 met the row on the schematic in the samples that were run, but the schematic no longer decides
 it. On the drawn slice the search itself works (the frozen thresholds sit within about 1 mV of the tap at
-tt), but at ss_cold the slice keeps its previous decision within about 3.5 mV on each side of its
-threshold, and slice_trim reports the worse of the two thresholds. The row stays open until the drawn
-StrongARM is fast enough at ss_cold (design notes, "The drawn StrongARM is slow at ss_cold").
+tt), but at ss_cold the slice repeated its previous decision within about 2 mV on each side of its
+threshold, and slice_trim reports the worse of the two thresholds. The cause was the drawn wiring of
+the preamp and StrongARM outputs, which kept part of the previous decision and of the input step that
+forced it until the next evaluation (design notes, "Hysteresis of the drawn slice came from its
+wiring").
+
+Attempt 6 meets the row at all four corners and also the 2 mV stretch row. The slice's hysteresis in
+that run is 0.23, 0.66, 0.20 and 0.16 mV at tt, ss_cold, ss_hot and ff_cold, and the untrimmed sigma on
+the drawn slice is below the schematic's 4.6 to 4.8 mV.

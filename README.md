@@ -47,39 +47,40 @@ converter benches use `supply`, `ref_high` and `ref_low` (benches/converter.inc)
 ## Results
 
 The comparator slice is drawn (layout/slice.py) and every converter and slice bench simulates its
-extracted netlist; the other blocks are simulated from their schematics. The figures come from the CI
-run of commit 0e4cb81 on a clean clone (`signoff run`, extracted slice), read from its run folders
-about 40 minutes in, before that run ended, and from the development runs named in
-doc/design_review.rst where the table says so. That run's verdict line was not reached here.
+extracted netlist; the other blocks are simulated from their schematics. The figures come from a run of
+`.ci/run` on a clean clone of commit 3b40c79 (`signoff run`, extracted slice), read from its run folders
+before that run ended; the commit after it changes only the pending list and the documents.
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| Codes 0 to 31 in order, 128-cycle ramp at 500 MS/s, trims 1000, tt | 0 errors, 32 codes | 0 | adc_ramp, extracted slice |
+| Codes 0 to 31 in order, 128-cycle ramp at 500 MS/s, trims 1000, tt | 0 errors, 0 reversals, 32 codes | 0 | adc_ramp, extracted slice |
 | Codes in order, slow sine over 160 cycles, tt | 0 errors, 32 codes | 0 | adc_sine, extracted slice |
-| Codes in order at ss_cold, ss_hot and ff_cold | 10 reversals at ss_cold, 8 at ss_hot (missed), 0 errors at ff_cold, 32 codes seen at each | 0 | adc_ramp, extracted slice |
+| Codes in order at ss_cold, ss_hot and ff_cold | 0 errors, 0 reversals, 32 codes at each | 0 | adc_ramp, extracted slice |
 | Codes in order at 750 MS/s, tt (stretch) | not read | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
-| Power at 500 MS/s, supply and ladder, tt | 11.05 mW (8.46, 9.30 and 13.44 mW at ss_cold, ss_hot and ff_cold) | 12 mW | adc_ramp, extracted slice |
-| Residual offset after the search, 16 samples, both end taps | 1.99 mV at tt, 3.87 mV at ss_cold (missed), 2.77 mV at ss_hot, 1.68 mV at ff_cold (22 of 32 values read), 32 values at each other corner | 3 mV | slice_trim, extracted slice |
-| Residual offset at most 2 mV (stretch) | 1.99 mV at tt | 2 mV | slice_trim, extracted slice |
-| Offset sigma before trim | about 3.4 mV at tt and ss_cold | printed | slice_trim, extracted slice |
-| Bias settled within 5 % after the supply ramp | 675 ns at ss_hot (first release figure; the bias is unchanged) | 1000 ns | bias_start, every corner |
-| Encoder and register, every code up and down | 0 errors, 598 ps path at ss_cold (first release figure, encoder unchanged) | 0 | encoder_codes (project row) |
-| Hysteresis, both end taps | 1.3 to 1.8 mV at tt, 6.9 mV at ss_cold (trim-step runs) (missed) | 0.5 mV | slice_hysteresis (project row), extracted slice |
-| Latch time constant | 89 ps at ss_cold on the schematic, no figure on the extracted slice at ss_cold (missed) | 40 ps | latch_tau (project row), extracted slice |
-| Clock to t at 1 mV | 979 ps at ss_cold on the schematic (missed) | 450 ps | latch_tau (project row), extracted slice |
-| Delay spread over the taps at 250 MHz | 14.0 ps at ss_cold (missed) | 10 ps | slice_delay (project row), extracted slice |
-| Bus bandwidth | 390 MHz at ss_cold, 378 MHz at tt (missed) | 530 MHz | slice_delay (project row), extracted slice |
-| Tap feedthrough at the clock edges | 2.64 mV at ss_hot (missed) | 2 mV | feedthrough (project row), extracted slice |
-| Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml |
-| Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b | | signoff faults |
+| Power at 500 MS/s, supply and ladder, tt | 11.58 mW (8.94, 9.76 and 14.11 mW at ss_cold, ss_hot and ff_cold) | 12 mW | adc_ramp, extracted slice |
+| Residual offset after the search, 16 samples, both end taps | 1.84 mV at tt, 1.37 mV at ss_cold, 1.99 mV at ss_hot, 1.99 mV at ff_cold (128 values) | 3 mV | slice_trim, extracted slice |
+| Residual offset at most 2 mV (stretch) | 1.99 mV worst, met | 2 mV | slice_trim, extracted slice |
+| Offset sigma before trim | 2.9 to 3.2 mV at the four corners | printed | slice_trim, extracted slice |
+| Bias settled within 5 % after the supply ramp | 551, 771, 879 and 335 ns at tt, ss_cold, ss_hot and ff_cold | 1000 ns | bias_start, schematic bias with the converter's vbias load |
+| Encoder and register, every code up and down | 0 errors at every corner | 0 | encoder_codes (project row) |
+| Hysteresis, both end taps | 0.23, 0.66 (missed), 0.20 and 0.16 mV at tt, ss_cold, ss_hot and ff_cold | 0.5 mV | slice_hysteresis (project row), extracted slice |
+| Latch time constant | 39.8, 95.0 (missed), 73.6 (missed) and 24.2 ps | 40 ps | latch_tau (project row), extracted slice |
+| Clock to t at 1 mV | 694, 1176, 1101 and 489 ps (missed at each) | 450 ps | latch_tau (project row), extracted slice |
+| Delay spread over the taps at 250 MHz | 9.4, 13.7 (missed), 13.7 (missed) and 6.9 ps | 10 ps | slice_delay (project row), extracted slice |
+| Bus bandwidth | 386, 398, 373 and 385 MHz (missed at each) | 530 MHz | slice_delay (project row), extracted slice |
+| Tap feedthrough at the clock edges | 2.30, 2.35 and 2.53 mV at tt, ss_cold and ss_hot (missed), ff_cold not read | 2 mV | feedthrough (project row), extracted slice |
+| Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml (development run of the same layout) |
+| Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b | | signoff faults (development run of the same layout for the layout fault) |
 
-The rows that are missed stay open in `signoff/pending` with their figures. The drawn StrongARM is too
-slow near its threshold at the slow corners: it keeps its previous decision, so the ramp reverses codes
-at ss_cold and ss_hot and the residual offset misses at ss_cold, while both are met at tt
-(doc/residual_attempts.rst, doc/design_notes.rst). doc/design_review.rst gives each repair of
-this release with its run and figure, and doc/crossings.rst the crossings of the operating ranges.
-The calibration controller, the error and noise model and the datasheet are not built, so their rows
-are open too.
+Figures are given for tt, ss_cold, ss_hot and ff_cold in that order. The rows that are missed stay
+open in `signoff/pending` with their figures. The slice's hysteresis came from its drawn wiring, which
+kept part of the previous decision on the preamp and StrongARM outputs; stronger output buffers, larger
+cross-coupled devices, a larger StrongARM current limit and a redrawn StrongARM row brought it from
+0.94 to 4.53 mV down to 0.16 to 0.66 mV, which cleared the ramp's code reversals at ss_cold and ss_hot
+and the residual offset at ss_cold (doc/design_notes.rst, doc/residual_attempts.rst).
+doc/design_review.rst gives each repair of this release with its run and figure, and doc/crossings.rst
+the crossings of the operating ranges (run on the draw before this repair). The calibration controller,
+the error and noise model and the datasheet are not built, so their rows are open too.
 
 ## Use
 
@@ -132,7 +133,8 @@ Until this release every converter ramp ran twice: `ngspice -b` runs the deck's 
 the .control block that already ran it, so the first release's ramp times (2,750 to 3,270 s of one
 core) were twice the simulation. The control blocks now end with `quit`.
 
-One ramp of the converter with 31 extracted slices took about 36 to 40 minutes of one core at tt,
-ss_cold and ss_hot with eight simulations sharing the machine, and a slice_trim sample about 2 to 3
-minutes. The CI wall time of a whole run on this release was not measured here; the run started on a
-clean clone had not ended when this text was written.
+In the run of 3b40c79 on a clean clone (eight cores, every bench sharing them) one ramp of the converter
+with 31 extracted slices took 45 to 55 minutes of one core at tt, ss_cold, ss_hot and ff_cold, the
+sine 65 minutes, and a slice_trim sample 1.6 to 3.3 minutes (2.2 on average, 128 samples). The whole
+CI of the previous commits of this release, which CI ran on landing, took 5,498 s; the run of 3b40c79
+had not ended when this text was written, with the 750 MS/s ramp still running after 85 minutes.
