@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/appdrop.toml
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all sizing review settings crossings test ramp sine slices bias cal flow run model agreement reset-after-bias nyquist plots signoff layout clean
+.PHONY: all sizing review settings crossings test ramp sine slices bias cal flow run model agreement reset-after-bias nyquist cal-match plots signoff layout clean
 
 all: test signoff
 
@@ -25,13 +25,16 @@ crossings:
 test:
 	python3 -m pytest -q tests
 
-ramp:
+# the converter and slice benches simulate the drawn slice's extracted netlist
+GDS := build/gds/slice.gds
+
+ramp: $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) adc_ramp --corner $(CORNER)
 
-sine:
+sine: $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) adc_sine --corner $(CORNER)
 
-slices:
+slices: $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) slice_trim --corner $(CORNER) -j $(JOBS)
 
 bias:
@@ -43,32 +46,40 @@ cal:
 flow:
 	signoff sim $(SIGNOFF_CONFIG) cal_flow --corner tt
 
-run:
+run: $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) adc_run --corner $(CORNER)
 
-model:
+model: $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER)
 
-agreement:
+agreement: $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) model_vs_slices --corner $(CORNER)
 
-reset-after-bias:
+reset-after-bias: $(GDS)
 	python3 -m appdrop.reset_after_bias --signoff
 
-nyquist:
+nyquist: $(GDS)
 	python3 -m appdrop.nyquist --signoff
+	python3 -m model.compare build/signoff/nyquist.sim.nyquist/spec/nyquist/tt
+
+# slices 2 and 16 at ss_hot, calibration against conversion, among the 31 slices and alone
+cal-match: $(GDS)
+	python3 -m appdrop.cal_match --signoff --settings
 
 # the datasheet's plots from the last `make signoff`
-plots:
+plots: $(GDS)
 	python3 -m model.plots build/signoff/appdrop/spec/model/tt/parameters.json "tt, extracted slice"
 	python3 -m appdrop.offset_plot build/signoff/appdrop/spec doc/plots/offsets.png
 	python3 layout/slice.py --picture build/gds/slice.gds doc/plots/slice_layout.png
 
-signoff:
+signoff: $(GDS)
 	signoff run $(SIGNOFF_CONFIG) -j $(JOBS)
 
 layout:
-	python3 layout/slice.py build/gds/slice.gds
+	python3 layout/slice.py $(GDS)
+
+$(GDS): layout/slice.py
+	python3 layout/slice.py $(GDS)
 
 clean:
 	rm -rf build

@@ -108,7 +108,7 @@ Residual offset after the search                 2.16 / 1.36 / 2.02 / 2.02 mV   
 Offset sigma before the search                   3.14 / 3.04 / 3.16 / 3.14 mV                printed     slice_trim, extracted, CI run of 3b5a1d2
 DNL after calibration                            0.36 / 0.29 / 0.35 / 0.37 LSB               0.6 LSB     model, CI run of 3b5a1d2
 INL after calibration                            0.34 / 0.28 / 0.35 / 0.34 LSB               0.5 LSB     model, CI run of 3b5a1d2
-SNDR, 249.9 MHz sine                             28.60 / 28.14 / 27.81 / 29.06 dB            28 dB       model, CI run of 3b5a1d2
+SNDR, 249.9 MHz sine                             29.16 / 28.88 / 28.34 / 29.48 dB            28 dB       model, development runs
 Model against calibrated slices                  0.038 / 0.038 / 0.053 / 0.023 LSB           0.25 LSB    model_vs_slices, extracted, CI 2bd5e82
 Power, 500 MS/s                                  11.73 / 9.01 / 9.85 / 14.26 mW              12 mW (tt)  adc_ramp, extracted, CI run of 3b5a1d2
 Bias settling after the supply ramp              551 / 771 / 879 / 335 ns                    1000 ns     bias_start, schematic
@@ -117,10 +117,45 @@ Latch time constant                              39.8 / 95.0 / 73.6 / 24.2 ps   
 Controller setup and hold slack, 2 ns            0.20 and 0.12 ns, 0 routing violations      0           cal_flow, routed, slow and fast Liberty
 ===============================================  ==========================================  ==========  =====================================
 
-The model's SNDR misses at ss_hot. Its aperture term is an AC estimate of each tap's delay (11.3,
-17.4 and 15.2 ps rms at tt, ss_cold and ss_hot) and its feedthrough term comes from six clock edges
-(2.66, 2.72 and 2.97 mV at the worst tap), both above the transient benches' figures, so the model
-is pessimistic there. The rows that are missed are listed with their figures in ``signoff/pending``.
+The rows that are missed are listed with their figures in ``signoff/pending``.
+
+Where the SNDR goes
+-------------------
+
+The model gives the worst SNDR over 100 seeded converters, and again with one of its terms left out
+at a time. The table comes from development runs of the model bench with the extracted slice. The
+terms do not add up, and removing the bus loss can even lower the SNDR, because the larger swing at
+the slices makes the aperture error larger.
+
+================================  ======  =======  ======  =======
+SNDR (dB)                         tt      ss_cold  ss_hot  ff_cold
+================================  ======  =======  ======  =======
+all terms                         29.16   28.88    28.34   29.48
+without the aperture spread       29.58   29.73    29.17   29.64
+without the tap feedthrough       29.85   29.49    29.13   30.10
+without the bus loss              29.24   28.76    28.51   29.49
+without the comparator noise      29.18   28.90    28.42   29.48
+without metastability             29.16   28.86    28.35   29.48
+without the residual offsets      29.44   29.00    28.62   29.76
+without the ladder mismatch       29.15   28.87    28.34   29.48
+================================  ======  =======  ======  =======
+
+The aperture term is each tap's delay from the bus to its preamp output in the ``slice_delay``
+transient (9.45, 13.73, 13.73 and 6.88 ps rms), and the feedthrough term each tap's deviation at 25
+clock edges in the ``feedthrough`` bench (2.30, 2.35, 2.53 and 2.15 mV at the worst tap).
+
+Near-Nyquist check on transistors
+---------------------------------
+
+``make nyquist`` runs the calibrated converter of ``adc_run`` (extracted slices, seed-7 mismatch,
+controller through d_cosim) at tt on a full-scale 246.9 MHz sine and records 81 samples. The model
+then converts the same bus samples with the frozen trims. In the development run 32 of the 81 codes
+differ, each by one code, where the model's noise and metastability account for about 10. The model
+has no figure for the delay from the clock pin to the slices' sampling instant, so one common delay
+(315 ps) is fitted to the record. The rest of the difference is in the levels. The model does not know
+the run's mismatch draw, so its level at each frozen code misses that slice's offset (29 codes differ
+with every level on its tap instead), and it has no term for the shift between calibration and
+conversion that ``trim_errors`` shows.
 
 Linearity and spectrum
 ----------------------

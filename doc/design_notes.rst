@@ -335,3 +335,21 @@ conversion, where the input comes from the loaded bus through 200 ohm. Its cause
 the candidates are the kickback of 31 StrongARMs on the bus against the tap's own feedthrough, and
 the threshold being read against the bus at the clock edge rather than against the source. The row
 stays open (signoff/pending, trim_errors).
+
+Model SNDR below 28 dB at ss_hot
+--------------------------------
+The first model gave 28.60, 28.14, 27.81 and 29.06 dB at tt, ss_cold, ss_hot and ff_cold (CI runs of
+3b5a1d2 and 2bd5e82), so the sndr row missed at ss_hot. Two of its terms came from short stand-ins
+that read higher than the project's own benches. The aperture term was an AC analysis at five held
+bus levels with the clock low, 11.3 to 17.4 ps rms against the transient's 9.4 to 13.7 ps. The
+feedthrough term came from six clock edges of a 240 MHz input, whose phase moves 0.48 of a cycle from
+edge to edge, so the six edges sampled the sine near its two peaks only (2.66 to 2.97 mV at the worst
+tap against 2.15 to 2.53 mV over the bench's 25 edges).
+
+The model now runs the deck of ``slice_delay`` (its transient, with the sine at the model's 249.88 MHz)
+and the whole deck of ``feedthrough``, and takes the per-tap delays, the per-tap feedthrough and the bus
+loss at 249.88 MHz from them. Development runs of the model bench with this change, extracted slice, give
+29.16, 28.88, 28.34 and 29.48 dB. The price is CPU, 10.1 to 12.2 minutes a corner against 5.9 to 7.2
+before. The model also prints the worst SNDR with each term left out, which shows that the aperture
+spread and the feedthrough still take about 0.8 dB each at ss_hot.
+

@@ -364,8 +364,9 @@ and the third release built them.
        its codes are compared with a short near-Nyquist run of the transistor converter.
      - ``review/feedthrough.py`` (7.26 mV rms at tap 16) and ``review/input_network.py`` (−1.03 dB at
        250 MHz). The model takes each tap's feedthrough from a transient of all 31 clocked slices on the
-       ladder and the bus loss from an AC run (1.49 to 1.62 dB at 249.9 MHz). The near-Nyquist
-       comparison with the transistor converter was not run (``nyquist_comparison``).
+       ladder and the bus loss from the slice_delay transient at 249.9 MHz. ``make nyquist`` (development
+       run, tt): 32 of 81 codes differ from the transistor converter's, each by one code, against 10.1
+       expected from the model's noise and metastability (``nyquist_comparison``).
    * - 15
      - With about 1 mV rms of comparator noise and three votes per bit, a trial threshold 0.7 mV from
        the tap is misjudged with probability 0.15, and about 2.3 % of slices end above 3 mV.
@@ -478,8 +479,9 @@ from the development runs named in ``doc/design_notes.rst``; the CI run's own fi
        loose.
      - Aperture 10 ps rms, feedthrough 2 mV at the clock edges, about 5 ohm segments.
      - ``feedthrough`` gives a bus loss of 1.15 to 1.27 dB at 240 MHz on the schematic and 1.38 to
-       1.51 dB on the extracted slice (CI-like run of commit 3b40c79) against the 0.9 dB in the allowance; ``slice_delay`` as in 18. The model takes both into its SNDR,
-       which misses 28 dB at ss_hot (27.81 dB, development run).
+       1.51 dB on the extracted slice (CI-like run of commit 3b40c79) against the 0.9 dB in the allowance; ``slice_delay`` as in 18. The model takes both into its SNDR
+       from the two transient benches, 28.34 dB at ss_hot and 28.88 to 29.48 dB elsewhere
+       (development runs; 27.81 dB at ss_hot with the earlier AC and six-edge stand-ins).
 
 The bus (fault 10 of the plan's review) carries 1.63 pF at ss_cold on the schematic and 1.84 to
 1.99 pF with the extracted slice (CI-like run of commit 3b40c79), so its bandwidth is 373 to 398 MHz against 530 MHz (row

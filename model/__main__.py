@@ -6,7 +6,7 @@ import numpy as np
 from appdrop.shared_spice import SpiceError
 from appdrop.slice_trim import SearchError
 from model.blocks import BlockError, Corner
-from model.converter import dynamic_figures, metastable_band, static_figures
+from model.converter import TERMS, dynamic_figures, metastable_band, static_figures
 from model.parameters import CYCLES, RECORD, SAMPLE_RATE, child_cpu_seconds, simulate
 
 STATIC_DIES = 1000
@@ -33,6 +33,16 @@ def figures(parameters):
     }
 
 
+def sndr_without(parameters):
+    """Worst SNDR over the same seeded converters with each term of the model left out in turn."""
+    figures = {}
+    for term in TERMS:
+        sndr, _ = dynamic_figures(parameters, DYNAMIC_CONVERTERS, DYNAMIC_SEED, RECORD, CYCLES, SAMPLE_RATE,
+                                  without=(term,))
+        figures[f"sndr_without_{term}_db"] = sndr.min()
+    return figures
+
+
 def main():
     try:
         corner = Corner.from_environment()
@@ -45,6 +55,8 @@ def main():
     (corner.folder / "parameters.json").write_text(json.dumps(
         {name: getattr(value, "tolist", lambda: value)() for name, value in vars(parameters).items()}))
     for name, value in figures(parameters).items():
+        print(f"{name} = {value:.4f}")
+    for name, value in sndr_without(parameters).items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_minutes = {child_cpu_seconds() / 60:.2f}")
     return 0

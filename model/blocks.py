@@ -61,6 +61,12 @@ class Corner:
         except (KeyError, ValueError) as error:
             raise BlockError(f"needs the signoff environment ({error})") from error
 
+    def environment(self):
+        """The signoff variables that from_environment reads, so that workers see this corner."""
+        return {"SIGNOFF_DIR": str(self.folder), "SIGNOFF_HEADER": str(self.header),
+                "SIGNOFF_NETLIST": str(self.netlist), "SIGNOFF_VDD": repr(self.vdd), "SIGNOFF_TEMP": repr(self.temp),
+                "SIGNOFF_CORNER": self.name, "SIGNOFF_VREFL": repr(self.vrefl), "SIGNOFF_VREFH": repr(self.vrefh)}
+
     def taps_nominal(self):
         return self.vrefl + (self.vrefh - self.vrefl) * np.arange(1, TAPS + 1) / (TAPS + 1)
 
@@ -256,21 +262,27 @@ def job_latch(corner, folder):
     return {"tau": tau, "resolve_1mv": resolve}
 
 
-def job_network(corner, folder, frequency):
-    delays, loss = input_network(corner, folder, frequency)
-    return {"delays": delays.tolist(), "bus_loss_db": loss}
+def job_delay(corner, folder, frequency):
+    delays, loss, loss_ac = slice_delays(corner, folder, frequency)
+    return {"delays": delays.tolist(), "bus_loss_db": loss, "bus_loss_ac_db": loss_ac}
 
 
 def job_feedthrough(corner, folder):
-    return {"feedthrough": feedthrough(corner, folder).tolist()}
+    taps, loss = feedthrough(corner, folder)
+    return {"feedthrough": taps.tolist(), "bus_loss_db": loss}
 
 
 JOBS = {"trim": job_trim, "offset": job_offset, "calibrated": job_calibrated, "ladder": job_ladder,
-        "latch": job_latch, "network": job_network, "feedthrough": job_feedthrough}
+        "latch": job_latch, "delay": job_delay, "feedthrough": job_feedthrough}
 
 
-def run_jobs(corner, jobs):
-    """Run (name, folder, kwargs) jobs in worker processes, WORKERS at a time; results in order."""
+def run_jobs(corner, jobs, follow=None):
+    """Run (name, folder, kwargs) jobs in worker processes, WORKERS at a time; results in order.
+
+    follow(job, result), if given, returns further jobs for each finished one. They start next, and
+    their results follow those of the jobs given.
+    """
+    jobs = list(jobs)
     pending, running, results = list(enumerate(jobs)), {}, [None] * len(jobs)
     while pending or running:
         while pending and len(running) < WORKERS:
@@ -279,8 +291,9 @@ def run_jobs(corner, jobs):
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "job.json").write_text(json.dumps({"name": name, "arguments": arguments}))
             log = open(folder / "worker.log", "w")
+            # A corner read from a finished run folder (model.compare) is not in the environment.
             process = subprocess.Popen([sys.executable, "-m", "model.blocks", str(folder)], cwd=ROOT,
-                                       stdout=log, stderr=subprocess.STDOUT)
+                                       env=os.environ | corner.environment(), stdout=log, stderr=subprocess.STDOUT)
             running[process] = (index, folder, log)
         process = next(iter(running))
         finished = None
@@ -300,6 +313,10 @@ def run_jobs(corner, jobs):
             tail = (folder / "worker.log").read_text().strip().splitlines()[-3:]
             raise BlockError(f"worker in {folder} failed: " + " / ".join(tail))
         results[index] = json.loads((folder / "result.json").read_text())
+        added = list(follow(jobs[index], results[index])) if follow else []
+        pending[:0] = [(len(jobs) + number, job) for number, job in enumerate(added)]
+        jobs += added
+        results += [None] * len(added)
     return results
 
 
@@ -345,119 +362,138 @@ def latch_timing(corner, folder):
     return tau, resolve
 
 
-# input network, AC at the operating point with the clock low
+# input network and tap feedthrough, from the transients of the converter fixture's benches
 
-NETWORK_CONTROL = """.control
-op
-setplot const
-let low = op1.v(lowsrc)
-let high = op1.v(highsrc)
-let lsb = (high - low) / 32
-let omega = 2 * pi * {frequency}
-foreach k {taps}
-  let level = low + $k * lsb
-  alter vsrc dc=$&level
-  ac lin 1 {frequency} {frequency}
-  let response = (v(xslice{{$k}}.outp) - v(xslice{{$k}}.outn)) / (v(vin) - v(tap{{$k}}))
-  let delay = -cph(response) / omega * 1e12
-  echo aperture_tap{{$k}}_ps = $&delay
-  if $k eq 16
-    let loss = -20 * log10(mag(v(vin)))
-    echo bus_loss_db = $&loss
-  end
-end
-.endc
-.end
-"""
-
-# Five levels, each a 2,000-transistor operating point of about 17 s, with the delay interpolated between them
-NETWORK_TAPS = (1, 8, 16, 24, 31)
+def bench_control(name):
+    """Control section of a project bench, from its .control line to its .endc line."""
+    text = (ROOT / "benches" / name).read_text()
+    match = re.search(r"(?ms)^\.control[ \t]*$.*?^\.endc[ \t]*$", text)
+    if not match:
+        raise BlockError(f"benches/{name} has no control section")
+    return match[0] + "\n"
 
 
-def input_network(corner, folder, frequency):
-    """Delay from the bus to each preamp output at its own tap level, and the bus loss at mid scale.
+def edited(text, old, new, name):
+    """text with old replaced by new. The old text must occur exactly once, or the bench has moved on."""
+    if text.count(old) != 1:
+        raise BlockError(f"benches/{name} has changed: '{old.strip().splitlines()[0]}' is not found once")
+    return text.replace(old, new, 1)
 
-    This is an AC analysis of the slice_delay fixture at the operating point with the clock held low, a
-    small-signal stand-in for that bench's transient crossings. Slice k is taken with the bus at tap k
-    for five taps, and the others are interpolated along the ladder.
-    """
-    text = "* input network, AC at tap levels\n" + f".include {corner.header}\n.include {corner.netlist}\n"
-    text += bench_body("slice_delay.sp") + NETWORK_CONTROL.format(
-        frequency=f"{frequency:.6g}", taps=" ".join(str(k) for k in NETWORK_TAPS))
-    found = run_deck(text, folder, "network")
+
+def without_lines(text, first, last, name):
+    """text less the lines from the one that starts with first to the one that starts with last."""
+    match = re.search(rf"(?ms)^{re.escape(first)}.*?^{re.escape(last)}[^\n]*\n", text)
+    if not match:
+        raise BlockError(f"benches/{name} has changed: no lines from '{first}' to '{last}'")
+    return text[:match.start()] + text[match.end():]
+
+
+def tap_figures(found, pattern, run):
+    """The 31 figures printed as pattern.format(k) for k = 1 to 31 in a run's log."""
     try:
-        measured = np.array([found[f"aperture_tap{k}_ps"] for k in NETWORK_TAPS]) * 1e-12
-        loss = found["bus_loss_db"]
+        figures = np.array([found[pattern.format(k)] for k in range(1, TAPS + 1)])
     except KeyError as error:
-        raise BlockError(f"network run printed no {error}") from error
-    return np.interp(np.arange(1, TAPS + 1), NETWORK_TAPS, measured), loss
+        raise BlockError(f"{run} run printed no {error}") from error
+    if not np.all(np.isfinite(figures)):
+        raise BlockError(f"{run} run printed a figure that is not finite")
+    return figures
 
 
-# tap feedthrough
+def checked_loss(loss, run):
+    if not np.isfinite(loss) or not 0 < loss < 12:
+        raise BlockError(f"{run} run gave a bus loss of {loss} dB")
+    return loss
 
-FEEDTHROUGH_CONTROL = """.control
-let edges = {edges}
-save v(vin) v(clk) v(supply) {taps}
-tran 5p {stop} 0 20p
-let half = v(supply)[0] / 2
-let reference = vector(31) * 0
-let squares = vector(31) * 0
-let edge = 1
-while edge le 2 + edges
-  let tedge = -1
-  meas tran tedge when v(clk)=$&half rise=$&edge
-  if tedge lt 0
-    echo "feedthrough: no clock edge $&edge"
-    quit 1
-  end
-  let k = 1
-  while k le 31
-    let level = -1
-    meas tran level find v(tap{{$&k}}) at=$&tedge
-    if edge le 2
-      let reference[k - 1] = reference[k - 1] + level / 2
-    else
-      let squares[k - 1] = squares[k - 1] + (level - reference[k - 1])^2
-    end
-    let k = k + 1
-  end
-  let edge = edge + 1
+
+# Measures are cleared to zero first, so one that fails cannot leave an old value behind.
+DELAY_BUS_LOSS = """
+* bus loss from the fundamentals of source and bus over the last two periods
+let omega = 2 * pi * fin
+let lossend = time[length(time) - 1]
+let lossstart = lossend - 2 / fin
+let sourcecos = v(src) * cos(omega * time)
+let sourcesin = v(src) * sin(omega * time)
+let buscos = v(vin) * cos(omega * time)
+let bussin = v(vin) * sin(omega * time)
+let sc = 0
+let ss = 0
+let bc = 0
+let bs = 0
+meas tran sc integ sourcecos from=$&lossstart to=$&lossend
+meas tran ss integ sourcesin from=$&lossstart to=$&lossend
+meas tran bc integ buscos from=$&lossstart to=$&lossend
+meas tran bs integ bussin from=$&lossstart to=$&lossend
+if sc eq 0 or ss eq 0 or bc eq 0 or bs eq 0
+  echo "slice_delay: no bus loss"
+  quit 1
 end
-let rms = sqrt(squares / edges) * 1e3
-let k = 1
-while k le 31
-  let tap_rms = rms[k - 1]
-  echo feedthrough_tap{{$&k}}_mv = $&tap_rms
-  let k = k + 1
-end
-.endc
-.end
+let bus_loss_db = -10 * log10((bc^2 + bs^2) / (sc^2 + ss^2))
+echo bus_loss_db = $&bus_loss_db
 """
 
-FEEDTHROUGH_EDGES = 6
+
+def slice_delays(corner, folder, frequency):
+    """Delay from the bus to each preamp output at its own crossing, and the bus loss, from benches/slice_delay.sp.
+
+    The bench's deck runs with its bus bandwidth sweep and first operating point left out, and with its
+    sine at the model's input frequency. We take the delays from its transient rather than from an AC
+    run at a held bus level, because the model needs the time at which each slice's preamp sees a
+    full-scale near-Nyquist input cross that slice's own tap, which the transient measures at every tap
+    in large signal, while the AC gives a small-signal phase at a few levels. The run gives the bus loss
+    at the model's input frequency twice, from the fundamentals of source and bus over the transient's
+    last two periods (the model's figure) and from the AC run that sets the bench's amplitude. Both have
+    the clock held low, and the bus swings 0.225 V against about 0.17 V for the model's input.
+    """
+    found = run_deck(delay_deck(corner, frequency), folder, "slice_delay")
+    delays = tap_figures(found, "delay_tap{}_ps", "slice_delay") * 1e-12
+    if np.abs(delays).max() >= PERIOD / 2:
+        raise BlockError(f"slice_delay run gave a delay of {np.abs(delays).max() * 1e12:.0f} ps")
+    try:
+        loss, loss_ac = found["bus_loss_db"], found["bus_loss_ac_db"]
+    except KeyError as error:
+        raise BlockError(f"slice_delay run printed no {error}") from error
+    return delays, checked_loss(loss, "slice_delay"), checked_loss(loss_ac, "slice_delay")
+
+
+def delay_deck(corner, frequency):
+    name = "slice_delay.sp"
+    control = without_lines(bench_control(name), "* bus bandwidth at taps", "print bus_bandwidth_mhz", name)
+    # The ladder ends are the sources' own values, which spares the bench's first operating point.
+    control = edited(control, "op\nsetplot const\nlet low = op1.v(lowsrc)\nlet high = op1.v(highsrc)\n",
+                     "setplot const\nlet low = @vlow[dc]\nlet high = @vhigh[dc]\n", name)
+    control = edited(control, "let fin = 250e6\n", f"let fin = {frequency:.8g}\n", name)
+    amplitude = "let amplitude = (high - low + 4 * lsb) / 2 / mag(v(vin))\n"
+    control = edited(control, amplitude, amplitude + "let bus_loss_ac_db = -20 * log10(mag(v(vin)))\n"
+                     "echo bus_loss_ac_db = $&bus_loss_ac_db\n", name)
+    control = edited(control, "\nsave v(vin) ", "\nsave v(src) v(vin) ", name)
+    transient = re.findall(r"(?m)^tran .*\n", control)
+    if len(transient) != 1:
+        raise BlockError(f"benches/{name} has changed: {len(transient)} tran lines")
+    control = edited(control, transient[0], transient[0] + DELAY_BUS_LOSS, name)
+
+    return deck_start("* slice delays and bus loss", corner) + bench_body(name) + control + ".end\n"
 
 
 def feedthrough(corner, folder):
-    """Rms tap deviation at the rising clock edges, all 31 slices clocked, from a short feedthrough fixture.
+    """Rms deviation of each tap at the rising clock edges, all 31 slices clocked, from benches/feedthrough.sp.
 
-    The input stays at mid scale over the first two edges, which give the reference, and a 240 MHz
-    full-scale sine starts at 4 ns. Six edges (5 to 15 ns) sample six phases of the input, against the
-    25 that benches/feedthrough.sp takes.
+    The bench's deck runs whole. We keep its 25 edges because the phase of its 240 MHz input advances
+    0.48 of a cycle from one edge to the next, so six edges sample the input near its two peaks only,
+    while 25 spread evenly over the cycle, as the edges of the model's near-Nyquist sine do. The run also
+    gives the bus loss at 240 MHz with the clock running.
     """
-    body = bench_body("feedthrough.sp")
-    source = re.compile(r"(?m)^vsrc src 0 .*$")
-    if not source.search(body):
-        raise BlockError("benches/feedthrough.sp has no vsrc line")
-    body = source.sub("vsrc src 0 dc {mid} sin({mid} 0.2 240e6 4n)", body)
-    taps = " ".join(f"v(tap{k})" for k in range(1, TAPS + 1))
-    stop = 1e-9 + (FEEDTHROUGH_EDGES + 1) * PERIOD + 0.1e-9
-    text = "* tap feedthrough, short\n" + f".include {corner.header}\n.include {corner.netlist}\n" + body
-    text += FEEDTHROUGH_CONTROL.format(edges=FEEDTHROUGH_EDGES, taps=taps, stop=f"{stop:.4g}")
-    found = run_deck(text, folder, "feedthrough")
-    try:
-        return np.array([found[f"feedthrough_tap{k}_mv"] for k in range(1, TAPS + 1)]) * 1e-3
-    except KeyError as error:
-        raise BlockError(f"feedthrough run printed no {error}") from error
+    found = run_deck(feedthrough_deck(corner), folder, "feedthrough")
+    taps = tap_figures(found, "feedthrough_tap{}_mv", "feedthrough") * 1e-3
+    if taps.min() < 0 or taps.max() > 0.05:
+        raise BlockError(f"feedthrough run gave {taps.min() * 1e3:.3g} to {taps.max() * 1e3:.3g} mV")
+    if "bus_loss_db" not in found:
+        raise BlockError("feedthrough run printed no bus_loss_db")
+    return taps, checked_loss(found["bus_loss_db"], "feedthrough")
+
+
+def feedthrough_deck(corner):
+    name = "feedthrough.sp"
+    return deck_start("* tap feedthrough", corner) + bench_body(name) + bench_control(name) + ".end\n"
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
 """The model's codes for the transistor converter's near-Nyquist record, input and trims taken from that run."""
 
 import json
+import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 from scipy.special import ndtr
 
 from appdrop.shared_spice import SpiceError
@@ -16,6 +16,9 @@ from model.converter import encode, metastable_band
 from model.parameters import simulate
 
 SEED = 5
+SETTLING_SAMPLES = 2
+SAMPLING_DELAY_STEP = 5e-12
+SAMPLING_DELAY_MAX = 1e-9
 
 
 class CompareError(RuntimeError):
@@ -29,16 +32,16 @@ def read_record(folder):
         trims = np.array(record["trim_codes"], dtype=int)
         inputs = np.array(record["input_v"], dtype=float)
         codes = np.array(record["codes"], dtype=int)
-        fclk, corner = float(record["fclk"]), str(record["corner"])
+        fclk, fin, corner = float(record["fclk"]), float(record["fin"]), str(record["corner"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CompareError(f"{path}: {error}") from error
     if trims.shape != (TAPS,) or trims.min() < 0 or trims.max() > 15:
         raise CompareError(f"{path}: trim_codes must be {TAPS} codes from 0 to 15")
     if inputs.ndim != 1 or inputs.shape != codes.shape or inputs.size < 16:
         raise CompareError(f"{path}: input_v and codes must be equal records of at least 16 samples")
-    if codes.min() < 0 or codes.max() > 31 or fclk <= 0:
-        raise CompareError(f"{path}: codes outside 0 to 31 or no clock frequency")
-    return corner, fclk, trims, inputs, codes
+    if codes.min() < 0 or codes.max() > 31 or fclk <= 0 or not 0 < fin < fclk / 2:
+        raise CompareError(f"{path}: codes outside 0 to 31, or no clock or input frequency")
+    return corner, fclk, fin, trims, inputs, codes
 
 
 def corner_from_run(folder, name):
@@ -55,6 +58,13 @@ def corner_from_run(folder, name):
             raise CompareError(f"{header} sets no {key}")
         return float(match[1])
 
+    # the run's own simulator settings, in signoff's spice folder beside its spec folder
+    spice = folder.resolve().parents[2] / "spice"
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        if not (spice / ".spiceinit").is_file():
+            raise CompareError(f"no {spice}/.spiceinit beside the run, and SPICE_USERINIT_DIR is not set")
+        os.environ["SPICE_USERINIT_DIR"] = str(spice)
+
     temp = re.search(r"(?im)^\.temp\s+([-+\d.eE]+)", text)
     if "_mismatch" in text:
         raise CompareError(f"{header} draws mismatch, whose offsets the model cannot know for this run")
@@ -64,22 +74,42 @@ def corner_from_run(folder, name):
                   float(temp[1]) if temp else 27.0, name, param("vrefl"), param("vrefh"))
 
 
-def fit_sine(inputs, fclk):
-    """Offset, amplitude, frequency and phase of the sine through the sampled input."""
-    count = inputs.size
-    spectrum = np.abs(np.fft.rfft(inputs - inputs.mean()))
-    peak = int(np.argmax(spectrum[1:])) + 1
-    samples = np.arange(count)
+def fit_sine(inputs, fclk, frequency, settling=SETTLING_SAMPLES):
+    """Offset, amplitude, frequency and phase of the sine at the bench's frequency through the sampled input.
 
-    # frequency in cycles a sample, so that the four unknowns are of one scale
-    def residual(p):
-        return p[0] + p[1] * np.sin(2 * np.pi * p[2] * samples + p[3]) - inputs
+    The sine starts at the first sample and the bus behind 200 ohm takes about a nanosecond to follow it,
+    so the first samples are left out of the fit.
+    """
+    times = np.arange(inputs.size) / fclk
+    if inputs.size < settling + 4:
+        raise CompareError(f"{inputs.size} samples are too few for a fit")
+    basis = np.column_stack([np.ones_like(times), np.sin(2 * np.pi * frequency * times),
+                             np.cos(2 * np.pi * frequency * times)])
+    (offset, sine, cosine), *_ = np.linalg.lstsq(basis[settling:], inputs[settling:], rcond=None)
+    return np.array([offset, np.hypot(sine, cosine), frequency, np.arctan2(cosine, sine)]), times
 
-    start = [inputs.mean(), (inputs.max() - inputs.min()) / 2, peak / count]
-    best = min((least_squares(residual, start + [phase], x_scale=[0.1, 0.1, 1 / count, 1])
-                for phase in np.linspace(0, 2 * np.pi, 8, endpoint=False)), key=lambda result: result.cost)
-    offset, amplitude, cycles, phase = best.x
-    return np.array([offset, amplitude, cycles * fclk, phase]), samples / fclk
+
+def seen_inputs(inputs, fit, times, delays):
+    """Input that each slice sees at each sample: the sampled bus moved along the fitted sine by each delay."""
+    def sine(at):
+        return fit[0] + fit[1] * np.sin(2 * np.pi * fit[2] * at + fit[3])
+
+    return sine(times[:, None] - delays[None, :]) + (inputs - sine(times))[:, None]
+
+
+def sampling_delay(inputs, fit, times, parameters, levels, codes):
+    """Common delay from the clock pin to the slices' sampling that brings the noiseless model nearest the record.
+
+    The model's delays run from the bus to each preamp output, and it has no figure for the clock
+    buffer or the instant at which the StrongARM takes its input, so one delay common to all slices is
+    fitted here. It moves every slice alike and has no part in the model's SNDR.
+    """
+    candidates = np.arange(0, SAMPLING_DELAY_MAX, SAMPLING_DELAY_STEP)
+    misses = [np.sum(encode(seen_inputs(inputs, fit, times, parameters.delays - delay) > levels[None, :]) != codes)
+              for delay in candidates]
+    # the middle of the run of delays that give the fewest misses
+    best = np.flatnonzero(np.array(misses) == min(misses))
+    return float(candidates[best[best.size // 2]])
 
 
 def expected_differing(distance, noise, band):
@@ -102,7 +132,7 @@ def main(arguments):
         print("usage: python3 -m model.compare RUNFOLDER", file=sys.stderr)
         return 2
     try:
-        name, fclk, trims, inputs, codes = read_record(arguments[0])
+        name, fclk, fin, trims, inputs, codes = read_record(arguments[0])
         corner = corner_from_run(arguments[0], name)
         parameters = simulate(corner, offset_seeds=())
     except (CompareError, BlockError, SpiceError, SearchError) as error:
@@ -110,9 +140,9 @@ def main(arguments):
         return 1
 
     levels = parameters.taps + parameters.trim_thresholds()[np.arange(TAPS), trims]
-    fit, times = fit_sine(inputs, fclk)
-    seen = (fit[0] + fit[1] * np.sin(2 * np.pi * fit[2] * (times[:, None] - parameters.delays[None, :]) + fit[3])
-            + (inputs - fit[0] - fit[1] * np.sin(2 * np.pi * fit[2] * times + fit[3]))[:, None])
+    fit, times = fit_sine(inputs, fclk, fin)
+    delay = sampling_delay(inputs, fit, times, parameters, levels, codes)
+    seen = seen_inputs(inputs, fit, times, parameters.delays - delay)
     rng = np.random.default_rng(SEED)
     distance = seen - levels[None, :]
     spread = np.sqrt(parameters.noise ** 2 + parameters.feedthrough[None, :] ** 2)
@@ -124,12 +154,20 @@ def main(arguments):
         decisions[n] = np.where(unresolved[n], decisions[n - 1], decisions[n])
     model_codes = encode(decisions)
     noiseless = encode(distance > 0)
+    # The run draws mismatch that the model cannot know, so its levels at the frozen codes miss each
+    # slice's offset. Levels on the taps stand for a perfect calibration instead.
+    on_taps = encode(seen > parameters.taps[None, :])
+    residual = inputs - (fit[0] + fit[1] * np.sin(2 * np.pi * fit[2] * times + fit[3]))
 
     print(f"corner = {name}")
     print(f"input_frequency_mhz = {fit[2] / 1e6:.4f}")
+    print(f"input_amplitude_mv = {fit[1] * 1e3:.2f}")
+    print(f"fit_residual_mv = {np.std(residual[SETTLING_SAMPLES:]) * 1e3:.3f}")
+    print(f"sampling_delay_ps = {delay * 1e12:.0f}")
     print(f"samples = {codes.size}")
     print(f"codes_differing = {int(np.sum(model_codes != codes))}")
     print(f"codes_differing_noiseless = {int(np.sum(noiseless != codes))}")
+    print(f"codes_differing_levels_on_taps = {int(np.sum(on_taps != codes))}")
     print(f"expected_differing = {expected_differing(distance, spread, band):.1f}")
     print(f"largest_code_difference = {int(np.abs(model_codes - codes).max())}")
     return 0

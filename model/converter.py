@@ -1,5 +1,7 @@
 """Seeded converters built from the model's parameters: ladder, trimmed slices, encoder and sampling."""
 
+from dataclasses import replace
+
 import numpy as np
 
 from model.blocks import PERIOD, TAPS
@@ -44,13 +46,21 @@ def ladder_draw(parameters, rng, count):
     return parameters.ladder_low + (parameters.ladder_high - parameters.ladder_low) * fraction
 
 
-def calibrated_levels(parameters, rng, count):
-    """Transition levels of count calibrated converters, with their frozen codes."""
+def calibrated_levels(parameters, rng, count, without=()):
+    """Transition levels of count calibrated converters, with their frozen codes.
+
+    Without "ladder" the taps divide the ladder's ends evenly, and without "residual" each threshold
+    sits on its tap, while the same random draws are taken.
+    """
     taps = ladder_draw(parameters, rng, count)
     offsets = parameters.offset_sigma * rng.standard_normal((count, TAPS))
     thresholds = parameters.trim_thresholds()[None, :, :] + offsets[:, :, None]
     codes = search(cal_thresholds(thresholds), parameters.noise, rng)
     frozen = np.take_along_axis(thresholds, codes[..., None], axis=-1)[..., 0]
+    if "ladder" in without:
+        taps = np.broadcast_to(parameters.even_taps(), taps.shape)
+    if "residual" in without:
+        frozen = np.zeros_like(frozen)
     return taps + frozen, codes
 
 
@@ -67,12 +77,16 @@ def metastable_band(parameters):
 
 
 def convert(parameters, levels, times, source, rng, noise=True):
-    """Codes for one converter. source(t) is the input at the bus; each slice sees it its own delay earlier."""
+    """Codes for one converter. source(t) is the input at the bus; each slice sees it its own delay earlier.
+
+    The noise is drawn whether or not it is added, so a converter without it takes the same draws after.
+    """
     seen = source(times[:, None] - parameters.delays[None, :])
     feedthrough = parameters.feedthrough[None, :] * rng.standard_normal(seen.shape)
     difference = seen - (levels[None, :] + feedthrough)
+    draws = rng.standard_normal(seen.shape)
     if noise:
-        difference = difference + parameters.noise * rng.standard_normal(seen.shape)
+        difference = difference + parameters.noise * draws
     band = metastable_band(parameters)
     decisions = difference > 0
     unresolved = np.abs(difference) < band
@@ -93,16 +107,39 @@ def static_figures(parameters, dies, seed):
     return {"dnl": dnl, "inl": inl, "codes": codes, "levels": levels}
 
 
-def dynamic_figures(parameters, converters, seed, record, cycles, sample_rate, amplitude=0.2, middle=0.85):
-    """SNDR of each of converters seeded converters on a coherent near-Nyquist sine."""
+# Terms that dynamic_figures can leave out. Noise is the comparator's noise at conversion only, since
+# the search's noise lands in the residual.
+TERMS = ("aperture", "feedthrough", "bus_loss", "noise", "metastability", "residual", "ladder")
+
+
+def without_terms(parameters, without):
+    unknown = set(without) - set(TERMS)
+    if unknown:
+        raise ValueError(f"no model term {sorted(unknown)}")
+    changes = {}
+    if "aperture" in without:
+        changes["delays"] = np.zeros_like(parameters.delays)
+    if "feedthrough" in without:
+        changes["feedthrough"] = np.zeros_like(parameters.feedthrough)
+    if "bus_loss" in without:
+        changes["bus_loss_db"] = 0.0
+    if "metastability" in without:
+        changes["tau"] = 0.0
+    return replace(parameters, **changes)
+
+
+def dynamic_figures(parameters, converters, seed, record, cycles, sample_rate, amplitude=0.2, middle=0.85,
+                    without=()):
+    """SNDR of each of converters seeded converters on a coherent near-Nyquist sine, less the terms named."""
     rng = np.random.default_rng(seed)
-    levels, _ = calibrated_levels(parameters, rng, converters)
+    levels, _ = calibrated_levels(parameters, rng, converters, without)
+    parameters = without_terms(parameters, without)
     times = np.arange(record) / sample_rate
     frequency = sample_rate * cycles / record
     results, unresolved = [], 0
     for die in range(converters):
         source = sine_source(parameters, amplitude, frequency, rng.uniform(0, 2 * np.pi), middle)
-        codes, count = convert(parameters, levels[die], times, source, rng)
+        codes, count = convert(parameters, levels[die], times, source, rng, noise="noise" not in without)
         results.append(sndr_db(codes, cycles))
         unresolved += count
     return np.array(results), unresolved

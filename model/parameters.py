@@ -30,6 +30,9 @@ class Parameters:
     delays: np.ndarray
     bus_loss_db: float
     feedthrough: np.ndarray
+    # printed beside bus_loss_db as checks: the AC at the same frequency, and the clocked feedthrough run at 240 MHz
+    bus_loss_ac_db: float = 0.0
+    bus_loss_clocked_db: float = 0.0
 
     def trim_thresholds(self):
         """Thresholds against the tap at every code for each of the 31 taps, interpolated between the end taps."""
@@ -67,6 +70,8 @@ class Parameters:
             "feedthrough_mv": self.feedthrough.max() * 1e3,
             "feedthrough_mean_mv": np.sqrt(np.mean(self.feedthrough ** 2)) * 1e3,
             "bus_loss_db": self.bus_loss_db,
+            "bus_loss_ac_db": self.bus_loss_ac_db,
+            "bus_loss_clocked_db": self.bus_loss_clocked_db,
         }
 
     def even_taps(self):
@@ -80,20 +85,32 @@ def child_cpu_seconds():
 
 
 def simulate(corner, offset_seeds=OFFSET_SEEDS, with_converter_blocks=True):
-    """Every block run of the model at this corner. The slice benches run first, two processes at a time."""
+    """Every block run of the model at this corner, two processes at a time.
+
+    The feedthrough transient is the longest run, so it starts first, and the top tap's trim curve
+    starts as soon as the bottom tap's, which it is scaled from, has finished. The bus loss is taken
+    from the slice_delay transient, the one run at the model's input frequency with a full-scale swing.
+    Its clock is held low, and the clocked feedthrough run gives the loss at 240 MHz only.
+    """
     folder = corner.folder
     bottom, top = END_TAPS
-    jobs = [("trim", folder / f"trim_{bottom}", {"vtap": bottom})]
-    jobs += [("offset", folder / f"offset_seed{seed}", {"vtap": OFFSET_TAP, "seed": seed}) for seed in offset_seeds]
+    jobs = []
     if with_converter_blocks:
-        jobs += [("feedthrough", folder / "feedthrough", {}),
-                 ("network", folder / "network", {"frequency": INPUT_FREQUENCY}),
-                 ("latch", folder / "latch", {})]
+        jobs += [("feedthrough", folder / "feedthrough", {})]
+    jobs += [("trim", folder / f"trim_{bottom}", {"vtap": bottom})]
+    if with_converter_blocks:
+        jobs += [("delay", folder / "slice_delay", {"frequency": INPUT_FREQUENCY}), ("latch", folder / "latch", {})]
+    jobs += [("offset", folder / f"offset_seed{seed}", {"vtap": OFFSET_TAP, "seed": seed}) for seed in offset_seeds]
     jobs += [("ladder", folder / "ladder", {})]
-    results = run_jobs(corner, jobs)
-    top_job = ("trim", folder / f"trim_{top}", {"vtap": top, "reference": results[0]["thresholds"]})
-    jobs.append(top_job)
-    results += run_jobs(corner, [top_job])
+
+    def top_trim(job, result):
+        if job[1] != folder / f"trim_{bottom}":
+            return []
+        top_job = ("trim", folder / f"trim_{top}", {"vtap": top, "reference": result["thresholds"]})
+        jobs.append(top_job)
+        return [top_job]
+
+    results = run_jobs(corner, list(jobs), follow=top_trim)
     named = {}
     for (name, _, _), result in zip(jobs, results):
         named.setdefault(name, []).append(result)
@@ -112,7 +129,9 @@ def simulate(corner, offset_seeds=OFFSET_SEEDS, with_converter_blocks=True):
     if with_converter_blocks:
         parameters.tau = named["latch"][0]["tau"]
         parameters.resolve_1mv = named["latch"][0]["resolve_1mv"]
-        parameters.delays = np.array(named["network"][0]["delays"])
-        parameters.bus_loss_db = named["network"][0]["bus_loss_db"]
+        parameters.delays = np.array(named["delay"][0]["delays"])
+        parameters.bus_loss_db = named["delay"][0]["bus_loss_db"]
+        parameters.bus_loss_ac_db = named["delay"][0]["bus_loss_ac_db"]
         parameters.feedthrough = np.array(named["feedthrough"][0]["feedthrough"])
+        parameters.bus_loss_clocked_db = named["feedthrough"][0]["bus_loss_db"]
     return parameters

@@ -1,9 +1,13 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model.blocks import TAPS, values
+from model.blocks import (DELAY_BUS_LOSS, TAPS, BlockError, Corner, delay_deck, edited, feedthrough_deck, run_deck,
+                          tap_figures, values, without_lines)
 from model.calibration import cal_thresholds, search
-from model.converter import encode, ladder_draw, metastable_band
+from model.converter import TERMS, dynamic_figures, encode, ladder_draw, metastable_band
 from model.metrics import dnl_inl, sndr_db
 from model.parameters import CYCLES, RECORD, Parameters
 
@@ -142,6 +146,92 @@ def test_values_reads_lines_and_skips_text():
     assert found == {"bus_loss_db": 1.25, "aperture_tap1_ps": -0.4}
 
 
+# converter fixture runs
+
+def log_of_taps(figures, pattern="delay_tap{}_ps"):
+    return "".join(f"{pattern.format(k)} = {value}\n" for k, value in enumerate(figures, start=1))
+
+
+def test_tap_figures_read_every_tap_in_order():
+    figures = 10 + np.arange(TAPS) / 4
+    found = tap_figures(values(log_of_taps(figures)), "delay_tap{}_ps", "slice_delay")
+    assert np.allclose(found, figures)
+
+
+def test_tap_figures_fail_on_a_missing_or_garbled_tap():
+    lines = log_of_taps(np.ones(TAPS)).splitlines()
+    with pytest.raises(BlockError):
+        tap_figures(values("\n".join(lines[:-1])), "delay_tap{}_ps", "slice_delay")
+    lines[12] = "delay_tap13_ps = nan"
+    with pytest.raises(BlockError):
+        tap_figures(values("\n".join(lines)), "delay_tap{}_ps", "slice_delay")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_feedthrough_figure_is_the_worst_tap(order):
+    taps = np.full(TAPS, 1e-3)
+    taps[2], taps[28] = (2.5e-3, 2.0e-3)[::order]
+    printed = parameters(feedthrough=taps).printed()
+    assert printed["feedthrough_mv"] == pytest.approx(2.5)
+
+
+def test_deck_edits_fail_on_a_changed_bench():
+    with pytest.raises(BlockError):
+        edited("let fin = 240e6\n", "let fin = 250e6\n", "let fin = 2e8\n", "slice_delay.sp")
+    with pytest.raises(BlockError):
+        edited("tran 1\ntran 1\n", "tran 1\n", "tran 2\n", "slice_delay.sp")
+    with pytest.raises(BlockError):
+        without_lines("op\nprint x\n", "* bus bandwidth", "print bus_bandwidth_mhz", "slice_delay.sp")
+
+
+def test_decks_take_the_benches_transients():
+    corner = Corner(Path("run"), Path("run/header.spice"), Path("run/cells.spice"), 1.2, 27, "tt", 0.65, 1.05)
+    delay = delay_deck(corner, 249.88e6)
+    assert "let fin = 2.4988e+08" in delay and "bus_bandwidth" not in delay and "ac dec" not in delay
+    assert delay.count("tran 2p 10.2n") == 1 and "save v(src) v(vin)" in delay
+    assert delay.index("tran 2p") < delay.index("bus_loss_db =") < delay.index(".endc")
+    feedthrough = feedthrough_deck(corner)
+    assert ".include run/cells.spice" in feedthrough and "let edges = 25" in feedthrough
+    assert "cells/slice.spice" not in delay + feedthrough
+
+
+def test_bus_loss_of_an_rc_bus(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = ("* bus loss of 200 ohm into 2 pF\nvsrc src 0 sin(0.85 0.2 250e6)\nrsrc src vin 200\ncbus vin 0 2p\n"
+            ".control\nset num_threads=1\nsetplot const\nlet fin = 250e6\nsave v(src) v(vin)\ntran 2p 10.2n 0 5p\n"
+            + DELAY_BUS_LOSS + ".endc\n.end\n")
+    found = run_deck(deck, tmp_path, "bus_loss")
+    expected = 10 * np.log10(1 + (2 * np.pi * 250e6 * 200 * 2e-12) ** 2)
+    assert found["bus_loss_db"] == pytest.approx(expected, abs=0.01)
+    with pytest.raises(BlockError):
+        run_deck(deck.replace("save v(src) v(vin)", "save v(vin)"), tmp_path, "bus_loss_unsaved")
+
+
+# terms left out of the SNDR
+
+def spread_delays():
+    return np.random.default_rng(5).normal(0, 30e-12, TAPS)
+
+
+def test_leaving_out_a_term_equals_a_model_without_it():
+    with_delays = parameters(delays=spread_delays(), noise=0.3e-3)
+    without, _ = dynamic_figures(with_delays, 3, 2, RECORD, CYCLES, 500e6, without=("aperture",))
+    reference, _ = dynamic_figures(parameters(noise=0.3e-3), 3, 2, RECORD, CYCLES, 500e6)
+    spread, _ = dynamic_figures(with_delays, 3, 2, RECORD, CYCLES, 500e6)
+    assert np.allclose(without, reference)
+    assert spread.min() < reference.min() - 1
+
+
+def test_every_term_can_be_left_out_and_no_other():
+    model = parameters(delays=spread_delays(), noise=0.3e-3, feedthrough=np.full(TAPS, 1e-3), bus_loss_db=1.5)
+    for term in TERMS:
+        sndr, _ = dynamic_figures(model, 1, 2, RECORD, CYCLES, 500e6, without=(term,))
+        assert np.isfinite(sndr).all()
+    with pytest.raises(ValueError):
+        dynamic_figures(model, 1, 2, RECORD, CYCLES, 500e6, without=("jitter",))
+
+
 # comparison with the transistor converter
 
 def test_compare_refuses_a_garbled_record(tmp_path):
@@ -157,9 +247,22 @@ def test_compare_fits_the_sampled_sine():
     from model.compare import fit_sine
     n = np.arange(512)
     inputs = 0.85 + 0.19 * np.sin(2 * np.pi * 255 / 512 * n + 1.1)
-    fit, _ = fit_sine(inputs, 500e6)
-    assert fit[2] == pytest.approx(500e6 * 255 / 512, rel=1e-6)
-    assert abs(fit[1]) == pytest.approx(0.19, rel=1e-3)
+    inputs[0] = 0.85
+    fit, _ = fit_sine(inputs, 500e6, 500e6 * 255 / 512)
+    assert fit[1] == pytest.approx(0.19, rel=1e-6)
+    assert fit[0] == pytest.approx(0.85, abs=1e-9)
+    assert fit[3] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_compare_finds_a_known_sampling_delay():
+    from model.compare import fit_sine, sampling_delay, seen_inputs
+    model = parameters(delays=np.full(TAPS, 200e-12))
+    n = np.arange(81)
+    frequency = 500e6 * 40 / 81
+    inputs = 0.85 + 0.17 * np.sin(2 * np.pi * frequency * n / 500e6 + 0.3)
+    fit, times = fit_sine(inputs, 500e6, frequency)
+    codes = encode(seen_inputs(inputs, fit, times, np.full(TAPS, -125e-12)) > IDEAL[None, :])
+    assert sampling_delay(inputs, fit, times, model, IDEAL, codes) == pytest.approx(325e-12, abs=6e-12)
 
 
 def test_expected_differing_counts_samples_near_a_level():
@@ -186,3 +289,21 @@ def test_level_errors_keep_each_slice(order):
     results[20] = {"anchor": 0.0, "code": 8, "frozen": -order * 1e-3}
     errors = level_errors(parameters(), results)
     assert errors.max() == pytest.approx(2e-3) and errors[20] == pytest.approx(1e-3)
+
+
+def test_compare_needs_the_run_simulator_settings(tmp_path, monkeypatch):
+    from model.compare import CompareError, corner_from_run
+    run = tmp_path / "spec" / "nyquist" / "tt"
+    run.mkdir(parents=True)
+    (run / "header.spice").write_text(".param vdd=1.2\n.param vrefl=0.65\n.param vrefh=1.05\n.temp 27\n")
+    (run / "cells.spice").write_text("* cells\n")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(CompareError):
+        corner_from_run(run, "tt")
+
+
+def test_corner_reaches_workers_through_the_environment(tmp_path, monkeypatch):
+    corner = Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.08, 100.0, "ss_hot", 0.65, 1.05)
+    for name, value in corner.environment().items():
+        monkeypatch.setenv(name, value)
+    assert Corner.from_environment() == corner

@@ -89,7 +89,8 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Controller bench, reset test | 0 failures, 0 unknown outputs, every code 0 to 15 frozen | 0 | cal_rtl (RTL, Icarus) |
 | Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.20 ns, hold slack 0.12 ns, 0 routing violations | at least 0, 0 | cal_flow (OpenROAD flow, development run) |
 | DNL and INL after calibration | 0.36 and 0.34 LSB at tt, 0.29 and 0.28 at ss_cold, 0.35 and 0.35 at ss_hot, 0.37 and 0.34 at ff_cold | 0.6 and 0.5 LSB | model, CI runs of 3b5a1d2 and 2bd5e82 (same figures) |
-| SNDR, 249.9 MHz sine at 500 MS/s | 28.60 dB at tt, 28.14 at ss_cold, 27.81 at ss_hot (missed), 29.06 at ff_cold | 28 dB | model, CI runs of 3b5a1d2 and 2bd5e82 (same figures) |
+| SNDR, 249.9 MHz sine at 500 MS/s | 29.16, 28.88, 28.34 and 29.48 dB (27.81 dB at ss_hot before its aperture and feedthrough terms came from the transient benches) | 28 dB | model, development runs with the extracted slice |
+| Transistor converter against the model, 246.9 MHz sine, 81 samples, tt | 32 codes differ, each by one code, against 10.1 expected from the model's noise and metastability | printed | make nyquist (adc_run's converter and controller, extracted slices, seed 7) and model.compare, development run |
 | Model's levels against calibrated slices | 0.038, 0.038, 0.053 and 0.023 LSB at tt, ss_cold, ss_hot and ff_cold | 0.25 LSB | model_vs_slices, extracted slice, CI run of 2bd5e82 |
 | Encoder and register, every code up and down | 0 errors at every corner | 0 | encoder_codes (project row) |
 | Hysteresis, both end taps | 0.23, 0.66 (missed), 0.20 and 0.16 mV at tt, ss_cold, ss_hot and ff_cold | 0.5 mV | slice_hysteresis (project row), extracted slice |
@@ -106,8 +107,9 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 Figures are given for tt, ss_cold, ss_hot and ff_cold in that order. The rows that are missed stay
 open in `signoff/pending` with their figures. The model takes every parameter from block runs at its
 corner: ladder taps and their mismatch, the slice's trim curve, offset spread and .noise estimate, the
-latch's time constant, an AC estimate of each tap's delay from the bus, a short feedthrough transient
-and the bus loss. Its SNDR misses at ss_hot, where its aperture and feedthrough terms are largest.
+latch's time constant, each tap's delay from the bus in the slice_delay transient, each tap's
+feedthrough from the whole feedthrough bench, and the bus loss. It also prints the SNDR that it would
+give with each term left out. At ss_hot the aperture spread and the feedthrough take about 0.8 dB each.
 doc/design_notes.rst records each failure met on the way.
 
 ## Use
@@ -129,7 +131,7 @@ Other targets: `make sine`, `make slices` (offset search, 16 mismatch samples at
 controller's Icarus bench), `make flow` (the controller through the OpenROAD flow), `make model` and
 `make agreement` (the error and noise model and its agreement with calibrated slices),
 `make reset-after-bias` (supply ramp, rst_n 1 us later, ss_hot), `make nyquist` (the calibrated
-converter on a 247 MHz sine against the model), `make plots` (the datasheet's plots from the last
+converter on a 247 MHz sine, then the model's codes for the same input and trims), `make plots` (the datasheet's plots from the last
 `make signoff`), `make bias`, `make sizing` (gm/ID and delay tables in build/sizing), `make layout` (the drawn slice in
 build/gds/slice.gds), `make review` (design-review runs on the schematic), `make settings` (a whole tt
 ramp under the fast and the tight simulator settings), `make crossings` (each block's shortest bench at
@@ -182,7 +184,7 @@ its pending list had to take trim_errors:
 | adc_sine | 27 min | 1 |
 | adc_run | 53, 49, 44 and 58 min at tt, ss_cold, ss_hot and ff_cold, trtol 7 (more than 97 min in the CI run of 3b5a1d2, where ngspice ran it at trtol 1) | 4 |
 | slice_trim | 36 to 60 s a sample, median 44 s (82 to 145 s in the CI run of 3b5a1d2, before the sources were altered in place) | 128 |
-| model | 5.9 to 7.2 min of its workers' CPU | 4, and 4 for its planted fault |
+| model | 10.1 to 12.2 min of its workers' CPU (development runs; the two transient benches take about 10 of them) | 4, and 4 for its planted fault |
 | model_vs_slices | 15.2 to 17.0 min of its workers' CPU | 4 |
 | slice_delay, feedthrough | 6 to 9 min each | 4 each |
 | cal_flow | 6.3 min on two cores | 1 |
