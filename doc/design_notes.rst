@@ -331,10 +331,32 @@ thresholds sit on average 1.37, 2.27, 3.26 and 2.28 mV above their taps at tt, s
 ff_cold with a spread of 1.7 to 2.2 mV, and their offsets climb by about 0.4 mV from slice to slice
 and fall back by one ramp step, which is the ramp's sampling grid moving against the taps. Much of the spread is therefore quantization, and what takes the margin is
 a common offset of 1.4 to 3.3 mV between calibration, where both preamp inputs sit on the tap, and
-conversion, where the input comes from the loaded bus through 200 ohm. Its cause is not yet found;
-the candidates are the kickback of 31 StrongARMs on the bus against the tap's own feedthrough, and
-the threshold being read against the bus at the clock edge rather than against the source. The row
-stays open (signoff/pending, trim_errors).
+conversion, where the input comes from the loaded bus through 200 ohm.
+
+The ``cal_match`` bench (``make cal-match``) measures it on one extracted slice at ss_hot with no
+mismatch. The slice is calibrated and its conversion threshold bisected at the frozen code, once alone
+(slice_trim's surroundings) and once among all 31 clocked slices on one bus behind 200 ohm. Both
+searches froze code 8, so calibration itself is not disturbed by the other slices, because with cal
+high both preamp inputs sit on the slice's own tap and every kick is common to them. In conversion the
+31 StrongARMs kick the shared bus together, about −19 mV 200 ps after the rising edge and +14 mV after
+the falling edge (slice 2, 5 mV above its tap), while the tap moves by about 1 mV. Against the source
+the threshold moves up by 5.81 mV for slice 2 and 4.59 mV for slice 16, of which the bus accounts for
+6.00 mV in both (a 1 ohm source removes it). Read against the bus at the clock edge, as adc_run reads
+it, the shift is 3.10 and 2.20 mV, and slice 16's +3.14 mV matches adc_run's average of 3.26 mV at
+ss_hot. At ff_cold slice 2 moves by 8.16 mV against the source. adc_run's fast simulator settings
+read 0.19 mV lower than reltol 1e-4 with a 10 ps step, so they are not the cause.
+
+Two more things widen the gap for slices 1, 2, 30 and 31. adc_run measures each threshold against its
+nominal tap, and the 1 ohm sources of the ladder ends move tap 2 by +2.25 mV at ss_hot and +2.62 mV at
+ff_cold (the top taps by about as much downward). Also, reading against the bus hides 2 to 3 mV that
+a DC input at the source would see.
+
+One remedy outside the slice was tried on the bench only: an rppd resistor between each ladder tap and
+its slice, so that the tap side sees a kick of its own. With 3 to 12 kohm the shift against the source
+falls to about 2 mV at ss_hot and ff_cold, but read on the bus it overshoots to −1 to −2 mV, and its
+noise, feedthrough and bandwidth cost were not checked. The fix belongs at the cause, in the input
+network, so that calibration sees the kick that conversion sees. The row stays open (signoff/pending,
+trim_errors).
 
 Model SNDR below 28 dB at ss_hot
 --------------------------------

@@ -99,7 +99,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Delay spread over the taps at 250 MHz | 9.4, 13.7 (missed), 13.7 (missed) and 6.9 ps | 10 ps | slice_delay (project row), extracted slice |
 | Bus bandwidth | 386, 398, 373 and 385 MHz (missed at each) | 530 MHz | slice_delay (project row), extracted slice |
 | Tap feedthrough at the clock edges | 2.30, 2.35, 2.53 and 2.15 mV (missed at each) | 2 mV | feedthrough (project row), extracted slice |
-| Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average | 0 slices | adc_run (project row), CI run of 2bd5e82 |
+| Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average, from the 31 slices' kickback on the 200 ohm bus (cal_match) | 0 slices | adc_run (project row), CI run of 2bd5e82 |
 | Reset 1 us after a supply ramp, ss_hot | the two slices froze codes 7 and 5, as with the bias settled first | equal codes | make reset-after-bias (development run, extracted slices) |
 | Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml |
 | Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b; keep rule of the search inverted caught by cal_bench (248 failures, development run); one ladder segment at half width, aimed at dnl | | signoff faults |
@@ -130,7 +130,8 @@ Other targets: `make sine`, `make slices` (offset search, 16 mismatch samples at
 `make run` (reset, calibration by the controller through d_cosim, then the ramp), `make cal` (the
 controller's Icarus bench), `make flow` (the controller through the OpenROAD flow), `make model` and
 `make agreement` (the error and noise model and its agreement with calibrated slices),
-`make reset-after-bias` (supply ramp, rst_n 1 us later, ss_hot), `make nyquist` (the calibrated
+`make reset-after-bias` (supply ramp, rst_n 1 us later, ss_hot), `make cal-match` (slices 2 and 16 at
+ss_hot, calibrated alone and among the 31 clocked slices on the bus), `make nyquist` (the calibrated
 converter on a 247 MHz sine, then the model's codes for the same input and trims), `make plots` (the datasheet's plots from the last
 `make signoff`), `make bias`, `make sizing` (gm/ID and delay tables in build/sizing), `make layout` (the drawn slice in
 build/gds/slice.gds), `make review` (design-review runs on the schematic), `make settings` (a whole tt
