@@ -101,14 +101,14 @@ Figure                                           tt / ss_cold / ss_hot / ff_cold
 Codes in order, 128-cycle ramp, trims 1000       0 / 0 / 0 / 0 errors, 32 codes              0           adc_ramp, extracted, CI run of 3b5a1d2
 Codes in order, 750 MS/s (stretch)               0 errors at tt                              0           adc_ramp, extracted, CI of 8e968bb
 Codes in order, slow sine, trims 1000            0 errors at tt                              0           adc_sine, extracted, CI run of 3b5a1d2
-Codes in order after calibration                 0 / 0 / 0 / 0 errors, 32 codes              0           adc_run, extracted, CI run of 2bd5e82
-Calibration cycles                               61 / 61 / 61 / 61                           64          adc_run, extracted, CI run of 2bd5e82
-Thresholds off their taps after calibration      0 / 0 / 1 / 2 slices (missed)               0 slices    adc_run, extracted, CI run of 2bd5e82
+Codes in order after calibration                 0 / 0 / 0 / 0 errors, 32 codes              0           adc_run, extracted, CI run of 00c5a4e
+Calibration cycles                               61 / 61 / 61 / 61                           64          adc_run, extracted, CI run of 00c5a4e
+Thresholds off their taps after calibration      0 / 0 / 1 / 2 slices (missed)               0 slices    adc_run, extracted, CI run of 00c5a4e
 Residual offset after the search                 2.16 / 1.36 / 2.02 / 2.02 mV                3 mV        slice_trim, extracted, CI run of 3b5a1d2
 Offset sigma before the search                   3.14 / 3.04 / 3.16 / 3.14 mV                printed     slice_trim, extracted, CI run of 3b5a1d2
 DNL after calibration                            0.36 / 0.29 / 0.35 / 0.37 LSB               0.6 LSB     model, CI run of 3b5a1d2
 INL after calibration                            0.34 / 0.28 / 0.35 / 0.34 LSB               0.5 LSB     model, CI run of 3b5a1d2
-SNDR, 249.9 MHz sine                             29.16 / 28.88 / 28.34 / 29.48 dB            28 dB       model, development runs
+SNDR, 249.9 MHz sine                             29.16 / 28.88 / 28.34 / 29.48 dB            28 dB       model, CI run of 00c5a4e
 Model against calibrated slices                  0.038 / 0.038 / 0.053 / 0.023 LSB           0.25 LSB    model_vs_slices, extracted, CI 2bd5e82
 Power, 500 MS/s                                  11.73 / 9.01 / 9.85 / 14.26 mW              12 mW (tt)  adc_ramp, extracted, CI run of 3b5a1d2
 Bias settling after the supply ramp              551 / 771 / 879 / 335 ns                    1000 ns     bias_start, schematic
@@ -123,7 +123,7 @@ Where the SNDR goes
 -------------------
 
 The model gives the worst SNDR over 100 seeded converters, and again with one of its terms left out
-at a time. The table comes from development runs of the model bench with the extracted slice. The
+at a time. The table comes from the model bench in the CI run of 00c5a4e, extracted slice. The
 terms do not add up, and removing the bus loss can even lower the SNDR, because the larger swing at
 the slices makes the aperture error larger.
 

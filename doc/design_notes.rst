@@ -370,8 +370,8 @@ tap against 2.15 to 2.53 mV over the bench's 25 edges).
 
 The model now runs the deck of ``slice_delay`` (its transient, with the sine at the model's 249.88 MHz)
 and the whole deck of ``feedthrough``, and takes the per-tap delays, the per-tap feedthrough and the bus
-loss at 249.88 MHz from them. Development runs of the model bench with this change, extracted slice, give
-29.16, 28.88, 28.34 and 29.48 dB. The price is CPU, 10.1 to 12.2 minutes a corner against 5.9 to 7.2
-before. The model also prints the worst SNDR with each term left out, which shows that the aperture
+loss at 249.88 MHz from them. The CI run of 00c5a4e (extracted slice) gives 29.16, 28.88, 28.34 and
+29.48 dB, as the development runs did. The price is CPU, 11.4 to 12.2 minutes a corner in that run
+against 5.9 to 7.2 before. The model also prints the worst SNDR with each term left out, which shows that the aperture
 spread and the feedthrough still take about 0.8 dB each at ss_hot.
 

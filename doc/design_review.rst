@@ -481,7 +481,7 @@ from the development runs named in ``doc/design_notes.rst``; the CI run's own fi
      - ``feedthrough`` gives a bus loss of 1.15 to 1.27 dB at 240 MHz on the schematic and 1.38 to
        1.51 dB on the extracted slice (CI-like run of commit 3b40c79) against the 0.9 dB in the allowance; ``slice_delay`` as in 18. The model takes both into its SNDR
        from the two transient benches, 28.34 dB at ss_hot and 28.88 to 29.48 dB elsewhere
-       (development runs; 27.81 dB at ss_hot with the earlier AC and six-edge stand-ins).
+       (CI run of 00c5a4e; 27.81 dB at ss_hot with the earlier AC and six-edge stand-ins).
 
 The bus (fault 10 of the plan's review) carries 1.63 pF at ss_cold on the schematic and 1.84 to
 1.99 pF with the extracted slice (CI-like run of commit 3b40c79), so its bandwidth is 373 to 398 MHz against 530 MHz (row

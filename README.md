@@ -77,21 +77,21 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 |---|---|---|---|
 | Codes 0 to 31 in order, 128-cycle ramp at 500 MS/s, trims 1000, tt | 0 errors, 0 reversals, 32 codes | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 |
 | Codes in order, slow sine over 160 cycles, tt | 0 errors, 32 codes | 0 | adc_sine, extracted slice, CI run of 3b5a1d2 |
-| Codes in order at ss_cold, ss_hot and ff_cold | 0 errors, 32 codes at each | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 |
+| Codes in order at ss_cold, ss_hot and ff_cold, trims 1000 | 0 errors, 32 codes at each | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 (CI now takes the row at every corner from adc_run, after calibration) |
 | Codes in order at 750 MS/s, tt (stretch) | 0 errors | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
 | Power at 500 MS/s, supply and ladder, tt | 11.73 mW (9.01, 9.85 and 14.26 mW at ss_cold, ss_hot and ff_cold) | 12 mW | adc_ramp, extracted slice, CI run of 3b5a1d2 (trtol 25) |
 | Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values) | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
 | Residual offset at most 2 mV (stretch) | 2.16 mV worst, missed (1.99 mV in the CI run of 8e968bb) | 2 mV | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Offset sigma before trim | 3.14, 3.04, 3.16 and 3.14 mV over both taps | printed | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Bias settled within 5 % after the supply ramp | 551, 771, 879 and 335 ns at tt, ss_cold, ss_hot and ff_cold | 1000 ns | bias_start, schematic bias with the converter's vbias load |
-| Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI run of 2bd5e82 |
-| Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI run of 2bd5e82 |
+| Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI runs of 2bd5e82 and 00c5a4e |
+| Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI runs of 2bd5e82 and 00c5a4e |
 | Controller bench, reset test | 0 failures, 0 unknown outputs, every code 0 to 15 frozen | 0 | cal_rtl (RTL, Icarus) |
 | Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.20 ns, hold slack 0.12 ns, 0 routing violations | at least 0, 0 | cal_flow (OpenROAD flow, development run) |
-| DNL and INL after calibration | 0.36 and 0.34 LSB at tt, 0.29 and 0.28 at ss_cold, 0.35 and 0.35 at ss_hot, 0.37 and 0.34 at ff_cold | 0.6 and 0.5 LSB | model, CI runs of 3b5a1d2 and 2bd5e82 (same figures) |
-| SNDR, 249.9 MHz sine at 500 MS/s | 29.16, 28.88, 28.34 and 29.48 dB (27.81 dB at ss_hot before its aperture and feedthrough terms came from the transient benches) | 28 dB | model, development runs with the extracted slice |
+| DNL and INL after calibration | 0.36 and 0.34 LSB at tt, 0.29 and 0.28 at ss_cold, 0.35 and 0.35 at ss_hot, 0.37 and 0.34 at ff_cold | 0.6 and 0.5 LSB | model, CI runs of 3b5a1d2, 2bd5e82 and 00c5a4e (same figures) |
+| SNDR, 249.9 MHz sine at 500 MS/s | 29.16, 28.88, 28.34 and 29.48 dB (27.81 dB at ss_hot before its aperture and feedthrough terms came from the transient benches) | 28 dB | model, CI run of 00c5a4e |
 | Transistor converter against the model, 246.9 MHz sine, 81 samples, tt | 32 codes differ, each by one code, against 10.1 expected from the model's noise and metastability | printed | make nyquist (adc_run's converter and controller, extracted slices, seed 7) and model.compare, development run |
-| Model's levels against calibrated slices | 0.038, 0.038, 0.053 and 0.023 LSB at tt, ss_cold, ss_hot and ff_cold | 0.25 LSB | model_vs_slices, extracted slice, CI run of 2bd5e82 |
+| Model's levels against calibrated slices | 0.038, 0.038, 0.053 and 0.023 LSB at tt, ss_cold, ss_hot and ff_cold | 0.25 LSB | model_vs_slices, extracted slice, CI runs of 2bd5e82 and 00c5a4e |
 | Encoder and register, every code up and down | 0 errors at every corner | 0 | encoder_codes (project row) |
 | Hysteresis, both end taps | 0.23, 0.66 (missed), 0.20 and 0.16 mV at tt, ss_cold, ss_hot and ff_cold | 0.5 mV | slice_hysteresis (project row), extracted slice |
 | Latch time constant | 39.8, 95.0 (missed), 73.6 (missed) and 24.2 ps | 40 ps | latch_tau (project row), extracted slice |
@@ -99,7 +99,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Delay spread over the taps at 250 MHz | 9.4, 13.7 (missed), 13.7 (missed) and 6.9 ps | 10 ps | slice_delay (project row), extracted slice |
 | Bus bandwidth | 386, 398, 373 and 385 MHz (missed at each) | 530 MHz | slice_delay (project row), extracted slice |
 | Tap feedthrough at the clock edges | 2.30, 2.35, 2.53 and 2.15 mV (missed at each) | 2 mV | feedthrough (project row), extracted slice |
-| Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average, from the 31 slices' kickback on the 200 ohm bus (cal_match) | 0 slices | adc_run (project row), CI run of 2bd5e82 |
+| Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average, from the 31 slices' kickback on the 200 ohm bus (cal_match) | 0 slices | adc_run (project row), CI runs of 2bd5e82 and 00c5a4e (same figures) |
 | Reset 1 us after a supply ramp, ss_hot | the two slices froze codes 7 and 5, as with the bias settled first | equal codes | make reset-after-bias (development run, extracted slices) |
 | Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml |
 | Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b; keep rule of the search inverted caught by cal_bench (248 failures, development run); one ladder segment at half width, aimed at dnl | | signoff faults |
@@ -175,18 +175,19 @@ the default trtol. slice_trim bisects the second threshold of each pair, and the
 window around the expected value, falling back to the whole span when the window misses. That took
 a sample from 52 to 33 transients at the same resolution.
 
-CPU of one core for each bench and corner, from the run of `.ci/run` on a clean clone of commit 2bd5e82
-and, for the ramps, sine and slice_trim, from the same run of b67b87b, stopped after 58 minutes when
-its pending list had to take trim_errors:
+CPU of one core for each bench and corner. adc_run, the model and model_vs_slices print their own
+CPU, and their figures are from the run of `.ci/run` on a clean clone of commit 00c5a4e. The others are
+from the runs of 2bd5e82 and b67b87b, whose benches they share. Since the lock takes codes_ramp from
+adc_run, adc_ramp runs at tt only.
 
 | Bench | CPU a run | Runs |
 |---|---|---|
-| adc_ramp | 18 to 24 min | 5 (four corners and 750 MS/s) |
+| adc_ramp | 18 to 24 min | 2 (tt at 500 and 750 MS/s) |
 | adc_sine | 27 min | 1 |
-| adc_run | 53, 49, 44 and 58 min at tt, ss_cold, ss_hot and ff_cold, trtol 7 (more than 97 min in the CI run of 3b5a1d2, where ngspice ran it at trtol 1) | 4 |
+| adc_run | 46, 43, 39 and 48 min at tt, ss_cold, ss_hot and ff_cold, trtol 7 (more than 97 min in the CI run of 3b5a1d2, where ngspice ran it at trtol 1) | 4 |
 | slice_trim | 36 to 60 s a sample, median 44 s (82 to 145 s in the CI run of 3b5a1d2, before the sources were altered in place) | 128 |
-| model | 10.1 to 12.2 min of its workers' CPU (development runs; the two transient benches take about 10 of them) | 4, and 4 for its planted fault |
-| model_vs_slices | 15.2 to 17.0 min of its workers' CPU | 4 |
+| model | 11.4 to 12.2 min of its workers' CPU, of which the slice_delay and feedthrough transients take about 10 | 4, and 4 for its planted fault |
+| model_vs_slices | 11.0 to 12.3 min of its workers' CPU | 4 |
 | slice_delay, feedthrough | 6 to 9 min each | 4 each |
 | cal_flow | 6.3 min on two cores | 1 |
 | cal_rtl | 2 s | 1, and 1 for its planted fault |
@@ -195,8 +196,10 @@ its pending list had to take trim_errors:
 adc_run's cost came from ngspice itself: in a deck with an XSPICE device it sets trtol to 1 unless
 `xtrtol` is set, and at 25 whole runs stopped on a time step error (design notes, "CI over its time
 limit with the calibrated converter"). A run of `.ci/run` on a clean clone of commit
-2bd5e82 with an empty HOME took 5,258 s on this machine's 8 cores: SIGNOFF OPEN for the converter,
-whose every open row is in signoff/pending, and SIGNOFF PASS for the drawn slice. The four adc_run
-runs start at once with the ramps and the sine, and the ff_cold run, which waits for the first free
-core, ends last, after about 75 minutes. A machine with fewer cores takes longer: the benches above
-add up to about 650 minutes of one core.
+00c5a4e with an empty HOME took 5,454 s on this machine's 8 cores, with two development runs of the
+cal_match bench and one of adc_run sharing the machine for most of it: SIGNOFF OPEN for the converter
+(18 of 25 rows met, every open row in signoff/pending, 3 of 3 faults caught) and SIGNOFF PASS for the
+drawn slice. The run of 2bd5e82, with three more ramps and a lighter model, took 5,258 s. CI is still
+about three times the 30 minutes that the specification aims at, because the four calibrated
+converter runs alone take 39 to 48 minutes of one core each and start together with the rest. A
+machine with fewer cores takes longer: the benches above add up to about 590 minutes of one core.
