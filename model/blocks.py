@@ -310,6 +310,11 @@ def run_jobs(corner, jobs, follow=None):
         index, folder, log = running.pop(finished)
         log.close()
         if finished.returncode:
+            # the other workers' results are of no use once one block has failed
+            for other, (_, _, other_log) in running.items():
+                other.kill()
+                other.wait()
+                other_log.close()
             tail = (folder / "worker.log").read_text().strip().splitlines()[-3:]
             raise BlockError(f"worker in {folder} failed: " + " / ".join(tail))
         results[index] = json.loads((folder / "result.json").read_text())
