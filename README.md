@@ -166,7 +166,9 @@ drawn slice (`make layout`), runs `make test` and then `signoff run` on every co
 The converter benches (adc_ramp, adc_sine, adc_run) take KLU, reltol 1e-3 and a 100 ps step limit, the
 ramp and sine trtol 25 and adc_run trtol 7 (`set xtrtol=7`: ngspice sets trtol to 1 in a deck with an
 XSPICE device, and at 25 whole runs stopped on a time step error; design notes, "CI over its time
-limit with the calibrated converter"). The first three gave the same codes as the tight settings over a whole tt ramp of the first
+limit with the calibrated converter"). A whole tt run at trtol 1 froze the same 31 codes as the CI run
+of 00c5a4e at 7, with 0 code errors and 0 trim errors, and its thresholds lay within one ramp step of
+those at 7 (development run, 1.6 times the CPU). The first three gave the same codes as the tight settings over a whole tt ramp of the first
 release's cells (2.7 times faster). trtol 25 takes about 0.65 of the time again: whole ramps at tt,
 ss_cold, ss_hot and ff_cold with the extracted slice gave 0 code errors, 32 codes and transitions
 within one ramp step of the runs without it, and the tt sine 0 errors and 32 codes (development runs, 26 to 31 minutes each against 39 to 48
