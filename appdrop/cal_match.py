@@ -56,8 +56,17 @@ def edge_offsets(bench, count):
     return bench.settings["level"], bus - source, tap - bench.settings["vbase"]
 
 
-class LoneSlice(SliceBench):
-    """slice_trim's bench, keeping the bus and the tap at the deciding edge of every run."""
+class RecordedSlice(SliceBench):
+    """A slice bench that keeps the bus and the tap at the deciding edge of every run."""
+
+    def run(self, count, **settings):
+        decisions = super().run(count, **settings)
+        self.edges.append(edge_offsets(self, count))
+        return decisions
+
+
+class LoneSlice(RecordedSlice):
+    """slice_trim's bench."""
 
     def __init__(self, folder, header, netlist, vdd, vtap, seed):
         # slice_trim's deck takes the tap from a .param that signoff defines only for its own vtap rows
@@ -66,19 +75,14 @@ class LoneSlice(SliceBench):
         super().__init__(folder, tapped, netlist, vdd, vtap, seed)
         self.edges = []
 
-    def run(self, count, **settings):
-        decisions = super().run(count, **settings)
-        self.edges.append(edge_offsets(self, count))
-        return decisions
 
-
-class ConverterSlice(SliceBench):
+class ConverterSlice(RecordedSlice):
     """slice_trim's searches on one slice of benches/cal_match.sp, whose 31 slices share the bus, cal and the trims."""
 
     def __init__(self, folder, header, netlist, vdd, vtap, seed, options="", step_limit=STEP_LIMIT):
         self.vdd, self.seed, self.trials = vdd, seed, 0
         self.index = tap_index(vtap)
-        self.step_limit = step_limit
+        self.step_limit = f" 0 {step_limit:.6g}" if step_limit else ""
         self.edges = []
         start = " ".join(f"{name}={value}" for name, value in START.items())
         deck = Path(folder) / "cal_match.sp"
@@ -89,21 +93,6 @@ class ConverterSlice(SliceBench):
         self.settings = {**START, "vbase": vtap}
         self.output = f"v(t{self.index})"
         self.spice.command(f"save {self.output} v(vin) v(tap{self.index})")
-
-    def run(self, count, **settings):
-        """Decisions of the first count rising edges, under this bench's step limit."""
-        self.set(**settings)
-        self.spice.command(f"setseed {self.seed * 1000 + self.trials}")
-        stop = FIRST_EDGE + count * PERIOD - READ_BEFORE_EDGE / 2
-        limit = f" 0 {self.step_limit:.6g}" if self.step_limit else ""
-        self.spice.command(f"tran 10p {stop:.6g}{limit}")
-        self.trials += 1
-        time, output = np.array(self.spice.vector("time")), np.array(self.spice.vector(self.output))
-        instants = decision_times(count)
-        if time[-1] < instants[-1]:
-            raise SearchError(f"transient stopped at {time[-1] * 1e9:.3f} ns")
-        self.edges.append(edge_offsets(self, count))
-        return list(np.interp(instants, time, output) > self.vdd / 2)
 
 
 def conversion_threshold(bench, code):

@@ -146,6 +146,10 @@ inoise vss xslice.inp trrandom(2 2n 0 {{noise_amp}} 0)
 
 
 class SliceBench:
+    output = "v(t)"
+    # A 100 ps step limit gave the same thresholds to 1 uV as the 10 ps default, 1.6 times faster.
+    step_limit = " 0 100p"
+
     def __init__(self, folder, header, netlist, vdd, vtap, seed):
         self.vdd, self.seed, self.trials = vdd, seed, 0
         self.index = index = tap_index(vtap)
@@ -208,10 +212,9 @@ class SliceBench:
         """Decisions of the first count rising edges under these settings."""
         self.set(**settings)
         self.spice.command(f"setseed {self.seed * 1000 + self.trials}")
-        # A 100 ps step limit gave the same thresholds to 1 uV as the 10 ps default, 1.6 times faster.
-        self.spice.command(f"tran 10p {FIRST_EDGE + count * PERIOD - READ_BEFORE_EDGE / 2:.6g} 0 100p")
+        self.spice.command(f"tran 10p {FIRST_EDGE + count * PERIOD - READ_BEFORE_EDGE / 2:.6g}{self.step_limit}")
         self.trials += 1
-        time, output = np.array(self.spice.vector("time")), np.array(self.spice.vector("v(t)"))
+        time, output = np.array(self.spice.vector("time")), np.array(self.spice.vector(self.output))
         instants = decision_times(count)
         if time[-1] < instants[-1]:
             raise SearchError(f"transient stopped at {time[-1] * 1e9:.3f} ns")

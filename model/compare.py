@@ -89,12 +89,13 @@ def fit_sine(inputs, fclk, frequency, settling=SETTLING_SAMPLES):
     return np.array([offset, np.hypot(sine, cosine), frequency, np.arctan2(cosine, sine)]), times
 
 
+def fitted(fit, at):
+    return fit[0] + fit[1] * np.sin(2 * np.pi * fit[2] * at + fit[3])
+
+
 def seen_inputs(inputs, fit, times, delays):
     """Input that each slice sees at each sample: the sampled bus moved along the fitted sine by each delay."""
-    def sine(at):
-        return fit[0] + fit[1] * np.sin(2 * np.pi * fit[2] * at + fit[3])
-
-    return sine(times[:, None] - delays[None, :]) + (inputs - sine(times))[:, None]
+    return fitted(fit, times[:, None] - delays[None, :]) + (inputs - fitted(fit, times))[:, None]
 
 
 def sampling_delay(inputs, fit, times, parameters, levels, codes):
@@ -157,7 +158,7 @@ def main(arguments):
     # The run draws mismatch that the model cannot know, so its levels at the frozen codes miss each
     # slice's offset. Levels on the taps stand for a perfect calibration instead.
     on_taps = encode(seen > parameters.taps[None, :])
-    residual = inputs - (fit[0] + fit[1] * np.sin(2 * np.pi * fit[2] * times + fit[3]))
+    residual = inputs - fitted(fit, times)
 
     print(f"corner = {name}")
     print(f"input_frequency_mhz = {fit[2] / 1e6:.4f}")
