@@ -46,6 +46,33 @@ DECK = """* cal_match: slice {index} among the converter's 31 slices
 """
 
 
+def shunt_through(netlist, ohms):
+    """The cells' netlist text with every slice's calibration shunt reaching its tap through a resistor of ohms.
+
+    The shunt is the PMOS whose gate is calb and one of whose ends is tap; its tap ends move onto a new
+    node, tapcal, and an ideal resistor joins tapcal to tap. The series gate and the replica stay as drawn.
+    """
+    lines, inside, moved = [], False, 0
+    for line in netlist.splitlines(keepends=True):
+        words = line.split()
+        if words[:2] == [".subckt", "slice"]:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            if not moved:
+                raise SearchError("shunt_through: no calibration shunt in the slice")
+            lines.append(f"rshunt_cal tap tapcal {ohms:.6g}\n")
+            inside = False
+        elif (inside and len(words) > 5 and words[0][0] in "Xx" and words[2] == "calb" and "pmos" in words[5]
+              and "tap" in (words[1], words[3])):
+            words = [("tapcal" if place in (1, 3) and word == "tap" else word) for place, word in enumerate(words)]
+            line = " ".join(words) + "\n"
+            moved += 1
+        lines.append(line)
+    if inside or not moved:
+        raise SearchError("shunt_through: no complete slice subcircuit")
+    return "".join(lines)
+
+
 def edge_offsets(bench, count):
     """Bus against the source and tap against its nominal level, at the last of count clock edges of the last run."""
     time = np.array(bench.spice.vector("time"))
@@ -221,14 +248,19 @@ def main():
                         help="also the converter's threshold under adc_run's settings and under tight ones")
     parser.add_argument("--code", type=int, help="measure at this code instead of calibrating")
     parser.add_argument("--cases", default="alone,loaded", help="any of alone, loaded, fast and tight")
+    parser.add_argument("--shunt-ohms", type=float,
+                        help="a trial: every slice's calibration shunt reaches its tap through this resistance")
     options = parser.parse_args()
 
     if options.signoff:
         failed = 0
         for index in options.slices:
             extra = " --settings" if options.settings and index == options.slices[0] else ""
-            failed |= recorded_run(f"cal_match_{index}", f"appdrop.cal_match {index}{extra}", CELLS, options.corner,
-                                   minutes=300)
+            name = f"cal_match_{index}"
+            if options.shunt_ohms is not None:
+                extra += f" --shunt-ohms {options.shunt_ohms:g}"
+                name += f"_shunt_{options.shunt_ohms:g}"
+            failed |= recorded_run(name, f"appdrop.cal_match {index}{extra}", CELLS, options.corner, minutes=300)
         return failed
 
     try:
@@ -241,6 +273,15 @@ def main():
         print("cal_match: one slice a run", file=sys.stderr)
         return 2
     cases = options.cases.split(",") + (["fast", "tight"] if options.settings else [])
+    if options.shunt_ohms is not None:
+        try:
+            text = shunt_through(Path(netlist).read_text(), options.shunt_ohms)
+        except SearchError as error:
+            print(f"cal_match: {error}", file=sys.stderr)
+            return 1
+        netlist = Path(folder) / "cells_shunt.spice"
+        netlist.write_text(text)
+        print(f"shunt_ohms = {options.shunt_ohms:g}")
     vtap = VREF_LOW + options.slices[0] * LSB
     arguments = (folder, header, netlist, vdd, vtap)
     given = () if options.code is None else (options.code,)

@@ -1,9 +1,10 @@
 import re
+from pathlib import Path
 
 import pytest
 
 from appdrop.cal_match import (BISECTIONS, FIXTURE, RAMP_STEP, RESOLUTION, WINDOW_V, conversion_threshold,
-                               nearest_edge, printed, shift_parts, summary)
+                               nearest_edge, printed, shift_parts, shunt_through, summary)
 from appdrop.slice_trim import SearchError
 
 
@@ -93,3 +94,22 @@ def test_fixture_holds_what_the_searches_alter():
     assert len(re.findall(r"(?m)^vinsrc .* pwl 0 \S+ 1.5n \S+ 1.6n \S+$", deck)) == 1
     slices = re.findall(r"(?m)^xslice(\d+) vin tap(\d+) clk vbias cal trim0 trim1 trim2 trim3 t(\d+) ", deck)
     assert [tuple(map(int, row)) for row in slices] == [(k, k, k) for k in range(1, 32)]
+
+
+def test_shunt_moves_only_the_calibration_shunt():
+    text = (Path(__file__).parent / "cases" / "slice_shunt.spice").read_text()
+    edited = shunt_through(text, 6200).splitlines()
+    assert "X2 inp calb tapcal inp sg13_lv_pmos w=3u l=0.13u" in edited
+    assert "X3 tapcal calb inp inp sg13_lv_pmos w=3u l=0.13u" in edited
+    # the series gate, the replica, the cal inverter and other subcircuits stay as they were
+    for name in ("X1", "X4", "X5", "X9"):
+        assert [line for line in edited if line.startswith(name + " ")] == \
+            [line for line in text.splitlines() if line.startswith(name + " ")]
+    assert edited.index("rshunt_cal tap tapcal 6200") == edited.index(".ends slice") - 1
+
+
+def test_shunt_without_a_shunt_fails():
+    with pytest.raises(SearchError):
+        shunt_through(".subckt slice vin tap\nX1 inp calt vin inp sg13_lv_pmos\n.ends slice\n", 6200)
+    with pytest.raises(SearchError):
+        shunt_through(".subckt ladder a b\n.ends ladder\n", 6200)

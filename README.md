@@ -131,7 +131,8 @@ Other targets: `make sine`, `make slices` (offset search, 16 mismatch samples at
 controller's Icarus bench), `make flow` (the controller through the OpenROAD flow), `make model` and
 `make agreement` (the error and noise model and its agreement with calibrated slices),
 `make reset-after-bias` (supply ramp, rst_n 1 us later, ss_hot), `make cal-match` (slices 2 and 16 at
-ss_hot, calibrated alone and among the 31 clocked slices on the bus), `make nyquist` (the calibrated
+ss_hot, calibrated alone and among the 31 clocked slices on the bus; `python3 -m appdrop.cal_match 2 --signoff
+--shunt-ohms 6200` tries a resistor in every slice's calibration shunt on a copy of the netlist), `make nyquist` (the calibrated
 converter on a 247 MHz sine, then the model's codes for the same input and trims), `make plots` (the datasheet's plots from the last
 `make signoff`), `make bias`, `make sizing` (gm/ID and delay tables in build/sizing), `make layout` (the drawn slice in
 build/gds/slice.gds), `make review` (design-review runs on the schematic), `make settings` (a whole tt
