@@ -3,6 +3,7 @@
 import argparse
 import multiprocessing
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -52,25 +53,21 @@ def shunt_through(netlist, ohms):
     The shunt is the PMOS whose gate is calb and one of whose ends is tap; its tap ends move onto a new
     node, tapcal, and an ideal resistor joins tapcal to tap. The series gate and the replica stay as drawn.
     """
-    lines, inside, moved = [], False, 0
-    for line in netlist.splitlines(keepends=True):
-        words = line.split()
-        if words[:2] == [".subckt", "slice"]:
-            inside = True
-        elif inside and words and words[0].lower() == ".ends":
-            if not moved:
-                raise SearchError("shunt_through: no calibration shunt in the slice")
-            lines.append(f"rshunt_cal tap tapcal {ohms:.6g}\n")
-            inside = False
-        elif (inside and len(words) > 5 and words[0][0] in "Xx" and words[2] == "calb" and "pmos" in words[5]
-              and "tap" in (words[1], words[3])):
-            words = [("tapcal" if place in (1, 3) and word == "tap" else word) for place, word in enumerate(words)]
-            line = " ".join(words) + "\n"
-            moved += 1
-        lines.append(line)
-    if inside or not moved:
+    body = re.search(r"(?ms)^\s*\.subckt slice\s.*?^\s*\.(?i:ends)\b[^\n]*", netlist)
+    if not body:
         raise SearchError("shunt_through: no complete slice subcircuit")
-    return "".join(lines)
+    lines, moved = body[0].split("\n"), 0
+    for place, line in enumerate(lines):
+        words = line.split()
+        if (len(words) > 5 and words[0][0] in "Xx" and words[2] == "calb" and "pmos" in words[5]
+                and "tap" in (words[1], words[3])):
+            lines[place] = " ".join("tapcal" if column in (1, 3) and word == "tap" else word
+                                    for column, word in enumerate(words))
+            moved += 1
+    if not moved:
+        raise SearchError("shunt_through: no calibration shunt in the slice")
+    lines.insert(-1, f"rshunt_cal tap tapcal {ohms:.6g}")
+    return netlist[:body.start()] + "\n".join(lines) + netlist[body.end():]
 
 
 def edge_offsets(bench, count):
