@@ -363,16 +363,18 @@ all 31 slices move the bus in conversion: the bus is 200 ohm shared by 31 slices
 looks like 31 x 200 = 6.2 kohm with about its own input capacitance, and the series gate and the
 replica are untouched, so conversion does not change. It was run with ``cal_match`` on a copy of the
 extracted netlist with the four shunt fingers moved onto a new node and an ideal resistor to the tap
-(``python3 -m appdrop.cal_match 2 --signoff --shunt-ohms 6200``, development runs at ss_hot, no
-mismatch). Slice 2 froze code 8 with no
-resistor, 6 with 3.1 and 6.2 kohm and 7 with 12.4 kohm; its conversion threshold among the 31 slices
+(development runs at ss_hot, no mismatch). Those runs made the copy with a one-off script; the same
+edit is now ``python3 -m appdrop.cal_match 2 --signoff --shunt-ohms 6200``, whose netlist matched the
+script's line for line but for the resistor's name, and which has not itself run a bench. Slice 2
+froze code 8 with 1 mohm (as with no resistor), 6 with 3.1 and 6.2 kohm and 7 with 12.4 kohm; its conversion threshold among the 31 slices
 against the source moved from +6.30 mV to +0.39, +0.30 and +2.74 mV, and read on the bus from +3.93 to
 −1.88, −1.96 and +0.45 mV. Slice 16 with 6.2 kohm froze code 6 and sat −0.64 mV from the source and
 −2.57 mV on the bus. So against the source, which is the input that the product converts, the shift
-is gone at 3.1 and 6.2 kohm; the bus still sits about 2.3 mV below the source at the clock edge,
-which is the kicks' average current through 200 ohm and the same for every slice. The lone slice now
+is gone at 3.1 and 6.2 kohm; the bus still sits 1.9 to 2.4 mV below the source at the clock edge
+in the loaded runs, likely the kicks' average current through 200 ohm, which every slice shares (not
+separated by a run). The lone slice now
 calibrates 3.2 to 5.6 mV low, as it should, since the resistor stands in for 30 slices that are not
-there. ff_cold, tt and ss_cold were not run, and the resistor is not in the drawn slice, so adc_run
+there. tt and ss_cold were not run, two ff_cold runs were stopped before their loaded case ended, and the resistor is not in the drawn slice, so adc_run
 has not seen it. It is the input-network change that the redraw of the slice should carry. The row
 stays open (signoff/pending, trim_errors).
 
