@@ -90,13 +90,13 @@ class RecordedSlice(SliceBench):
 
 
 class LoneSlice(RecordedSlice):
-    """slice_trim's bench."""
+    """slice_trim's bench; with stand_ins, two slices on its bus stand in for the converter's other 30."""
 
-    def __init__(self, folder, header, netlist, vdd, vtap, seed):
+    def __init__(self, folder, header, netlist, vdd, vtap, seed, stand_ins=False):
         # slice_trim's deck takes the tap from a .param that signoff defines only for its own vtap rows
         tapped = Path(folder) / "header_vtap.spice"
         tapped.write_text(f".include {header}\n.param vtap={vtap:.6g}\n")
-        super().__init__(folder, tapped, netlist, vdd, vtap, seed)
+        super().__init__(folder, tapped, netlist, vdd, vtap, seed, stand_ins=stand_ins)
         self.edges = []
 
 
@@ -147,6 +147,8 @@ def shift_parts(alone, loaded, alone_stiff, loaded_stiff):
 def bench_for(case, folder, header, netlist, vdd, vtap):
     if case == "alone":
         return LoneSlice(folder, header, netlist, vdd, vtap, 0)
+    if case == "stand_ins":
+        return LoneSlice(folder, header, netlist, vdd, vtap, 0, stand_ins=True)
     if case == "loaded":
         return ConverterSlice(folder, header, netlist, vdd, vtap, 0)
     if case == "fast":
@@ -159,7 +161,7 @@ def bench_for(case, folder, header, netlist, vdd, vtap):
 def measure(case, folder, header, netlist, vdd, vtap, codes=()):
     """One case's figures: the code that its calibration picks, unless codes are given, and thresholds at the codes.
 
-    alone and loaded also bisect with the source stiffened to STIFF_SOURCE, which takes the bus out.
+    alone, stand_ins and loaded also bisect with the source stiffened to STIFF_SOURCE, which takes the bus out.
     """
     bench = bench_for(case, folder, header, netlist, vdd, vtap)
     bench.spice.command("op")
@@ -170,7 +172,7 @@ def measure(case, folder, header, netlist, vdd, vtap, codes=()):
     for code in codes:
         figures[f"threshold_{code}"] = conversion_threshold(bench, code)
         figures[f"bus_{code}"], figures[f"tap_{code}"] = nearest_edge(bench.edges, figures[f"threshold_{code}"])
-    if case in ("alone", "loaded"):
+    if case in ("alone", "stand_ins", "loaded"):
         bench.spice.command(f"alter rin = {STIFF_SOURCE:.6g}")
         for code in codes:
             figures[f"stiff_{code}"] = conversion_threshold(bench, code)
@@ -244,7 +246,7 @@ def main():
     parser.add_argument("--settings", action="store_true",
                         help="also the converter's threshold under adc_run's settings and under tight ones")
     parser.add_argument("--code", type=int, help="measure at this code instead of calibrating")
-    parser.add_argument("--cases", default="alone,loaded", help="any of alone, loaded, fast and tight")
+    parser.add_argument("--cases", default="alone,loaded", help="any of alone, stand_ins, loaded, fast and tight")
     parser.add_argument("--shunt-ohms", type=float,
                         help="a trial: every slice's calibration shunt reaches its tap through this resistance")
     options = parser.parse_args()

@@ -138,6 +138,7 @@ vtrim3 trim3 0 {{bit3*vdd}}
 xslice vin tap{index} clk vbias cal trim0 trim1 trim2 trim3 t vdd vss slice
 * encoder input and wire
 ct t vss 10f
+{others}
 
 * comparator noise for the search, a new value every cycle, held across each decision
 inoise vss xslice.inp trrandom(2 2n 0 {{noise_amp}} 0)
@@ -145,18 +146,50 @@ inoise vss xslice.inp trrandom(2 2n 0 {{noise_amp}} 0)
 """
 
 
+OTHERS = """
+* the {count} slices of the converter {side}: one slice at their middle tap, at mid code, whose input
+* current the bus carries {count} times
+vsense_{group} vin {group}_in 0
+x{group} {group}_in tap{tap} clk vbias cal mid0 mid1 mid2 mid3 t_{group} vdd vss slice
+f{group} vin vss vsense_{group} {gain}
+ct_{group} t_{group} vss 10f
+"""
+SIDES = {"below": "below this tap, decided high", "above": "above this tap, decided low"}
+
+MID_CODE_SOURCES = "\n".join(f"vmid{bit} mid{bit} 0 {{{MID_CODE >> bit & 1}*vdd}}" for bit in range(BITS))
+
+
+def other_slices(index):
+    """Deck lines that stand in for the converter's other 30 slices on the bus.
+
+    In the converter the bus feeds all 31 slices through 200 ohm, and their clocked inputs pull it at every
+    edge; at tap k, the k - 1 slices below have decided high and the 31 - k above have decided low. Each
+    group is one slice at its middle tap whose input current a current-controlled source repeats, so that
+    the bus sees the group's load and kicks, and the group's taps see one slice's.
+    """
+    lines = [f"* mid code {MID_CODE} for the stand-ins", MID_CODE_SOURCES]
+    for group, first, last in (("below", 1, index - 1), ("above", index + 1, TAPS)):
+        count = last - first + 1
+        if count > 0:
+            lines.append(OTHERS.format(count=count, side=SIDES[group], group=group, tap=(first + last) // 2,
+                                       gain=count - 1))
+    return "\n".join(lines)
+
+
 class SliceBench:
     output = "v(t)"
     # A 100 ps step limit gave the same thresholds to 1 uV as the 10 ps default, 1.6 times faster.
     step_limit = " 0 100p"
 
-    def __init__(self, folder, header, netlist, vdd, vtap, seed):
+    def __init__(self, folder, header, netlist, vdd, vtap, seed, stand_ins=False):
+        """stand_ins puts two slices on the bus that stand in for the converter's other 30 (other_slices)."""
         self.vdd, self.seed, self.trials = vdd, seed, 0
         self.index = index = tap_index(vtap)
         taps = " ".join(f"tap{k}" for k in range(1, TAPS + 1))
         deck = Path(folder) / "slice_trim.sp"
         start = " ".join(f"{name}={value}" for name, value in START.items())
-        deck.write_text(DECK.format(header=header, netlist=netlist, taps=taps, index=index, start=start))
+        deck.write_text(DECK.format(header=header, netlist=netlist, taps=taps, index=index, start=start,
+                                    others=other_slices(index) if stand_ins else ""))
         self.spice = Spice(echo=sys.stdout)
         self.spice.command(f"source {deck}")
         self.settings = {**START, "vbase": vtap}

@@ -177,7 +177,10 @@ Offsets before and after the trim
 Each slice_trim sample is one slice with a fixed-seed mismatch draw on the bottom or the top tap. It
 measures the threshold at mid-code, runs the controller's search with noise sized from .noise, and
 measures the threshold again at the frozen code. The plot shows the 128 samples of the CI run of commit
-8e968bb (extracted slice).
+8e968bb (extracted slice). The slice is alone on its tap. In the converter, 31 slices kick the bus
+together, and their thresholds sit 1.37, 2.27, 3.26 and 2.28 mV above their taps on average at tt,
+ss_cold, ss_hot and ff_cold (adc_run, CI run of 4d3129b; design notes, "Calibrated thresholds above
+their taps on the ramp").
 
 .. image:: plots/offsets.png
    :width: 400

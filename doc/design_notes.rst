@@ -378,6 +378,49 @@ there. tt and ss_cold were not run, two ff_cold runs were stopped before their l
 has not seen it. It is the input-network change that the redraw of the slice should carry. The row
 stays open (signoff/pending, trim_errors).
 
+A third attempt drew that resistor into the slice: 17.5 squares of rppd (w 1 um, l 17.5 um, about
+4.6 kohm, 4.1 to 5.0 kohm from bcs to wcs) between the tap and the shunt PMOS, in the slice's resistor
+row under the preamp loads. The drawn slice passed DRC, LVS and extraction (``signoff run
+signoff/slice.toml``) and grew from 95.62 x 119.35 um to 95.62 x 123.15 um. The runs on its extracted
+netlist, all development runs, were these:
+
+- adc_run (seed-7 mismatch, controller in d_cosim): 61 cycles, 0 code errors and 32 codes at tt,
+  ss_cold and ss_hot. The thresholds now sit below their taps: −4.85, −3.19 and −2.55 mV on average,
+  from −8.69 to +2.90 mV, against +1.37, +2.27 and +3.26 mV without the resistor. So trim_errors was
+  8, 1 and 0 (slices 15, 23 to 25 and 28 to 31 at tt, and slice 28 at ss_cold). At ff_cold ngspice
+  stopped with "Timestep too small" at 105.4 ns, before done, so that corner has no figure. The
+  resistor moved the mean by about 6 mV at each corner. The shift that it has to cancel, however, goes
+  from 1.4 mV at tt to 3.3 mV at ss_hot, and reading the thresholds on the bus takes another 2 mV off.
+  So 4.6 kohm overcorrects at tt and ss_cold.
+- cal_match at ss_hot, no mismatch. Among the 31 slices, slices 2 and 16 froze code 6 and sat +0.30 and
+  −0.83 mV from their taps (−1.93 and −2.71 mV read on the bus). On slice_trim's bench, with the slice
+  alone on its tap, both froze code 6 and sat −5.70 mV from their taps. The resistor stands in for 30
+  slices that the lone bench does not have, so the lone slice calibrates low. The residual_offset row,
+  which that bench measures, would then fail.
+- A bench that keeps the converter's bus: SliceBench's ``stand_ins`` option (``other_slices`` in
+  appdrop/slice_trim.py, and cal_match's case ``stand_ins``) puts two more slices on the bus. One sits
+  at the middle tap of the slices below, the other at the middle tap of the slices above. For each, a
+  current-controlled source repeats its input current so that the bus carries its group's count. At
+  ss_hot with no resistor, this bench put slices 2 and 16 at +6.95 and +6.67 mV from their taps at code
+  8. Among the 31 slices, slice 2 sat at +6.30 mV (the 1 mohm run of attempt 2). With the resistor,
+  the bench gave +0.86 and +0.48 mV at code 6, against +0.30 and −0.83 mV among the 31 slices. So the
+  stand-ins come within 0.6 to 1.3 mV of the 31 slices, for 106 to 126 s of CPU a case against 32 to
+  34 minutes, and about 3.2 times the 33 to 39 s of the lone slice.
+- slice_trim on that bench with the resistor (ss_hot, two seeds at each end tap): the untrimmed
+  offsets were 9.4 to 11.4 mV, since the kick now shows in conversion at mid-code. The codes were 5
+  and 6, and the residuals 1.48, 4.71, 2.41 and 2.98 mV. About 1.4 mV of each worse side is the bus
+  still settling from the ±40 mV level that forces the previous decision: with its full 2 pF, the bus
+  put the hysteresis figures at 2.8 to 3.3 mV, against about −0.4 mV before.
+
+So the drawn resistor traded trim_errors at ss_hot for trim_errors at tt and ss_cold. The slice bench
+that has to judge it puts the residual beyond 3 mV at ss_hot. The resistor was therefore not kept,
+and the row stays open after three attempts (signoff/pending, trim_errors), with its best figure from
+the CI run without the resistor. From these figures, a resistor of about 2 kohm would centre the
+thresholds at tt and at ss_hot. This is an estimate, not a run. The slice benches would then need the
+stand-ins, with a smaller step to force the previous decision so that the bus's settling stays out of
+the offset. That belongs with the input-network change (design review, fault 32), since a lighter
+preamp pair changes the kick and so the value.
+
 Model SNDR below 28 dB at ss_hot
 --------------------------------
 The first model gave 28.60, 28.14, 27.81 and 29.06 dB at tt, ss_cold, ss_hot and ff_cold (CI runs of

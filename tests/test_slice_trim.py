@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -6,8 +7,9 @@ import pytest
 
 import numpy as np
 
-from appdrop.slice_trim import (BISECTIONS, PERIOD, RESOLUTION, SPAN_V, VOTES, SearchError, bisect_near, bisect_threshold,
-                                decision_times, majority, tap_index, trim_search, worst_threshold)
+from appdrop.slice_trim import (BISECTIONS, BITS, MID_CODE, PERIOD, RESOLUTION, SPAN_V, VOTES, SearchError, bisect_near,
+                                bisect_threshold, decision_times, majority, other_slices, tap_index, trim_search,
+                                worst_threshold)
 
 
 
@@ -127,3 +129,27 @@ def test_window_bisection_finds_threshold(threshold):
 @pytest.mark.parametrize("threshold", [-2e-3, 1.6e-3, 30e-3])
 def test_window_bisection_reports_a_miss(threshold):
     assert bisect_near(comparator(threshold), 0.0, 1.5e-3) is None
+
+
+def stand_ins(index):
+    """(group, tap, gain) of each stand-in slice in the deck lines for the slice at tap index."""
+    text = other_slices(index)
+    slices = re.findall(r"(?m)^x(below|above) \1_in tap(\d+) clk vbias cal mid0 mid1 mid2 mid3 t_\1 vdd vss slice$", text)
+    gains = dict(re.findall(r"(?m)^f(below|above) vin vss vsense_\1 (-?\d+)$", text))
+    return [(group, int(tap), int(gains[group])) for group, tap in slices]
+
+
+def test_stand_ins_carry_the_other_thirty_slices():
+    assert stand_ins(1) == [("above", 16, 29)]
+    assert stand_ins(16) == [("below", 8, 14), ("above", 24, 14)]
+    assert stand_ins(31) == [("below", 15, 29)]
+    for index in range(1, 32):
+        # each stand-in draws its own current once and its source the rest
+        assert sum(gain + 1 for _, _, gain in stand_ins(index)) == 30
+        for group, tap, _ in stand_ins(index):
+            assert (tap < index) if group == "below" else (tap > index)
+
+
+def test_stand_ins_sit_at_mid_code():
+    levels = dict(re.findall(r"(?m)^vmid(\d) mid\1 0 \{(\d)\*vdd\}$", other_slices(5)))
+    assert sum(int(levels[str(bit)]) << bit for bit in range(BITS)) == MID_CODE
