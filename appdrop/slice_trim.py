@@ -165,7 +165,8 @@ def other_slices(index):
     In the converter the bus feeds all 31 slices through 200 ohm, and their clocked inputs pull it at every
     edge; at tap k, the k - 1 slices below have decided high and the 31 - k above have decided low. Each
     group is one slice at its middle tap whose input current a current-controlled source repeats, so that
-    the bus sees the group's load and kicks, and the group's taps see one slice's.
+    the bus sees the group's load and kicks, and the group's taps see one slice's. The source also repeats
+    the stand-in's own noise current, coherently, in .noise; noise_estimate has not been run with stand-ins.
     """
     lines = [f"* mid code {MID_CODE} for the stand-ins", MID_CODE_SOURCES]
     for group, first, last in (("below", 1, index - 1), ("above", index + 1, TAPS)):

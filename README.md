@@ -80,7 +80,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Codes in order at ss_cold, ss_hot and ff_cold, trims 1000 | 0 errors, 32 codes at each | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 (CI now takes the row at every corner from adc_run, after calibration) |
 | Codes in order at 750 MS/s, tt (stretch) | 0 errors | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
 | Power at 500 MS/s, supply and ladder, tt | 11.73 mW (9.01, 9.85 and 14.26 mW at ss_cold, ss_hot and ff_cold) | 12 mW | adc_ramp, extracted slice, CI run of 3b5a1d2 (trtol 25) |
-| Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values); one slice alone on its tap, whereas in the converter the thresholds sit 1.4 to 3.3 mV higher on average (trim_errors) | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
+| Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values); one slice alone on its tap; in the converter the thresholds sit 1.37 to 3.26 mV above their taps on average (adc_run, extracted slices, CI run of ea6859f; trim_errors) | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
 | Residual offset at most 2 mV (stretch) | 2.16 mV worst, missed (1.99 mV in the CI run of 8e968bb) | 2 mV | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Offset sigma before trim | 3.14, 3.04, 3.16 and 3.14 mV over both taps | printed | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Bias settled within 5 % after the supply ramp | 551, 771, 879 and 335 ns at tt, ss_cold, ss_hot and ff_cold | 1000 ns | bias_start, schematic bias with the converter's vbias load |
