@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/appdrop.toml
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all sizing review settings crossings test ramp sine slices bias cal flow run model agreement reset-after-bias nyquist cal-match plots signoff layout clean
+.PHONY: all sizing review settings crossings test ramp sine slices bias cal flow run late power clock model agreement reset-after-bias nyquist cal-match plots signoff layout clean
 
 all: test signoff
 
@@ -48,6 +48,16 @@ flow:
 
 run: $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) adc_run --corner $(CORNER)
+
+late: $(GDS)
+	signoff sim $(SIGNOFF_CONFIG) late_decision --corner $(CORNER)
+
+# power by block at tt, and the clock buffer with its loads at CORNER
+power: $(GDS)
+	python3 -m appdrop.power_breakdown --signoff
+
+clock: $(GDS)
+	python3 -m appdrop.power_breakdown --signoff --clock --corner $(CORNER)
 
 model: $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER)

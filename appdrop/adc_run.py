@@ -33,7 +33,7 @@ TAIL_CYCLES = 2.75
 
 SLICES = 31
 BITS = 4
-# t is read just before the next rising edge, while the SR latch holds the decision
+# t is banked, and read just before the second rising edge after its decision
 READ_BEFORE_EDGE = 50e-12
 # a threshold may miss its tap by one ramp step and this much
 TRIM_MARGIN = 3e-3
@@ -178,11 +178,14 @@ def trim_errors(thresholds, step, margin=TRIM_MARGIN):
 
 
 def counted_cycles(edges, done_rise):
-    """Index of the first register edge whose code counts: two cycles after the edge that raised done."""
+    """Index of the first register edge whose code counts, three cycles after the edge that raised done.
+
+    Its code is the decision of the edge after done, the first one made with cal low.
+    """
     done_edge = np.flatnonzero(edges < done_rise)
     if done_edge.size == 0:
         raise MeasureError("done rose before the first clock edge")
-    return int(done_edge[-1]) + 2
+    return int(done_edge[-1]) + 1 + measure.LATENCY_CYCLES
 
 
 def analyse(codes_columns, level_columns):
@@ -205,18 +208,19 @@ def analyse(codes_columns, level_columns):
     if done_rise < release:
         raise MeasureError("done rises before reset release")
 
-    # codes as measure.py pairs them: the code after edge k with the input at edge k - 1
+    # codes as measure.py pairs them, the code after edge k with the input at edge k - latency
+    latency = measure.LATENCY_CYCLES
     first = counted_cycles(edges, done_rise)
     codes, undecided = measure.sample_codes(time, [codes_columns[name] for name in measure.BITS], edges, period, vdd)
     if codes.size <= first + 1:
         raise MeasureError("the record ends before codes count")
-    inputs = np.interp(edges[first - 1:codes.size - 1], time, codes_columns["v(vsrc)"])
+    inputs = np.interp(edges[first - latency:codes.size - latency], time, codes_columns["v(vsrc)"])
     check = measure.code_errors(codes[first:], inputs, undecided[first:].sum())
 
-    # slice decisions at edge n, read before edge n + 1, against the bus at edge n
-    decided = np.arange(first - 1, edges.size - 1)
+    # banked decisions of edge n, read before edge n + 2, against the bus at edge n
+    decided = np.arange(first - latency, edges.size - latency)
     bus = np.interp(edges[decided], time, level_columns["v(vin)"])
-    instants = edges[decided + 1] - READ_BEFORE_EDGE
+    instants = edges[decided + latency] - READ_BEFORE_EDGE
     thresholds = []
     for name in TAPS:
         # A decision still resolving at the read instant sits at the threshold and says nothing, so it is left out.
@@ -239,6 +243,7 @@ def analyse(codes_columns, level_columns):
 DECK = """* adc_run: reset, calibration by the controller through d_cosim, then the 128-cycle ramp
 .include {header}
 .include {netlist}
+.include {root}/cells/bank.spice
 .include {root}/cells/encoder.spice
 .include {root}/cells/appdrop.spice
 .include {root}/benches/cal_ctrl.inc
@@ -315,13 +320,17 @@ def ramp_run(end_cycles=None):
     return simulate(RAMP.format(stop=stop), end)
 
 
-def recorded_run(bench, module, cells, corner, minutes=240):
-    """signoff sim of one command bench at one corner, through a configuration of the project's cells in build/records."""
+def recorded_run(bench, module, cells, corner, minutes=240, deck=None):
+    """signoff sim of one bench at one corner, through a configuration of the project's cells in build/records.
+
+    The bench is the command python3 -m module on cells, or the plain deck when one is given.
+    """
     project = tomllib.loads((ROOT / "signoff" / "appdrop.toml").read_text())
     lines = ['include = "signoff/appdrop.limits.toml"', f'name = "{bench}"']
     sections = [("[library]", project["library"])] + [("[[cell]]", cell) for cell in project.get("cell", [])]
     sections += [("[spice]", project["spice"]),
-                 ("[[bench]]", {"name": bench, "command": f"python3 -m {module}", "cell": cells, "minutes": minutes})]
+                 ("[[bench]]", {"name": bench, "deck": deck, "minutes": minutes} if deck else
+                                {"name": bench, "command": f"python3 -m {module}", "cell": cells, "minutes": minutes})]
     for header, entries in sections:
         lines += table_lines(header, entries)
     RECORDED.mkdir(parents=True, exist_ok=True)

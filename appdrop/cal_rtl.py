@@ -41,7 +41,7 @@ def parse_figures(text, required=REQUIRED):
 
 def run_bench(folder, root=ROOT):
     """Compile and run the bench in folder, and return its output and figures."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{TOP}.vvp"
     sources = [str(root / source) for source in SOURCES]

@@ -17,8 +17,9 @@ VREF_HIGH = 1.05
 CODES = 32
 LSB = (VREF_HIGH - VREF_LOW) / CODES
 
-# The register captures at edge k what the comparators decided at edge k-1.
-LATENCY_CYCLES = 1
+# The bank takes at edge k what the comparators decided at edge k-1, and the output register
+# takes its code at edge k+1.
+LATENCY_CYCLES = 2
 
 UNDECIDED_BAND = 0.10
 FLAT_STEP = 0.1e-3

@@ -36,13 +36,14 @@ def sampled(codes_columns, level_columns, samples=SAMPLES):
     codes, undecided = measure.sample_codes(time, [codes_columns[name] for name in measure.BITS], edges, period, vdd)
     if codes.size < first + samples:
         raise MeasureError(f"{codes.size - first} counted codes, {samples} needed")
-    # the code read after edge n + 1 is the decision of edge n
-    decided = np.arange(first - 1, first - 1 + samples)
-    if undecided[decided + 1].any():
-        raise MeasureError(f"{int(np.count_nonzero(undecided[decided + 1]))} undecided codes")
+    # the code read after edge n + latency is the decision of edge n
+    latency = measure.LATENCY_CYCLES
+    decided = np.arange(first - latency, first - latency + samples)
+    if undecided[decided + latency].any():
+        raise MeasureError(f"{int(np.count_nonzero(undecided[decided + latency]))} undecided codes")
     bus = np.interp(edges[decided], time, level_columns["v(vin)"])
     trims = frozen_codes(time, [level_columns[name] for name in TRIMS], done_rise, vdd)
-    return bus, codes[decided + 1], trims
+    return bus, codes[decided + latency], trims
 
 
 def main():

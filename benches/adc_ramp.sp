@@ -1,5 +1,6 @@
 * Appdrop ramp: 128 cycles, 0.65 to 1.05 V through 200 ohm, trims at 1000 and cal low
 .include cells/slice.spice
+.include cells/bank.spice
 .include cells/encoder.spice
 .include cells/appdrop.spice
 

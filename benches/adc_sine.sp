@@ -1,5 +1,6 @@
 * Appdrop slow sine: one period over 160 cycles through 200 ohm, trims at 1000 and cal low
 .include cells/slice.spice
+.include cells/bank.spice
 .include cells/encoder.spice
 .include cells/appdrop.spice
 

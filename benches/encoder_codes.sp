@@ -1,9 +1,11 @@
-encoder_codes: thermometer codes 0..31..0 through the encoder and its register
+encoder_codes: thermometer codes 0..31..0 through the bank, the encoder and its register
 
+.include cells/bank.spice
 .include cells/encoder.spice
 
-.param period=2n lead=0.7n edge0=1n rdrive=1.5k
-.param tstop={edge0 + 64*period}
+* t changes 0.4 ns before the bank's edge, as a decision resolved just before precharge does at ss_cold
+.param period=2n lead=0.4n edge0=1n rdrive=1.5k
+.param tstop={edge0 + 65*period}
 .csparam period={period}
 .csparam lead={lead}
 .csparam edge0={edge0}
@@ -12,7 +14,7 @@ encoder_codes: thermometer codes 0..31..0 through the encoder and its register
 
 vsup vdd 0 {vdd}
 
-* clock, rising edge n at edge0 + n*period
+* clock, rising edge n at edge0 + n*period; the bank takes code n at edge n and the register at edge n + 1
 vclk clk_src 0 pulse(0 {vdd} {edge0 - 25p} 50p 50p {period/2 - 50p} {period})
 rclk clk_src clk 50
 
@@ -112,12 +114,21 @@ vt31 t31_src 0 pulse(0 {vdd} {edge0 + 31*period - lead - 25p} 50p 50p {2*period 
 rt31 t31_src t31 {rdrive}
 ct31 t31 0 10f
 
-xenc
+xbank
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ clk
++ tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
++ tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31
++ vdd 0 bank
+xenc
++ tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
++ tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31
 + clk b4 b3 b2 b1 b0 vdd 0 encoder
 
-.tran 10p {tstop} 0 20p
+* logic only, so the converter benches' looser settings serve
+.options klu reltol=1e-3
+.tran 20p {tstop} 0 40p
 .save v(clk) v(b4) v(b3) v(b2) v(b1) v(b0) v(xenc.d3) v(xenc.d2) v(xenc.d1) v(xenc.d0)
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
 .save v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
@@ -143,8 +154,8 @@ while n lt 64
   end
   let edge = edge0 + n*period
 
-  * register output read half a period after its edge, stable over 200 ps
-  let window = (time gt edge + period/2 - 100p) * (time lt edge + period/2 + 100p)
+  * register output read half a period after the next edge, stable over 200 ps
+  let window = (time gt edge + 1.5*period - 100p) * (time lt edge + 1.5*period + 100p)
   let wrong = 0
   let bit = 0
   while bit lt 5
@@ -157,8 +168,8 @@ while n lt 64
     let bit = bit + 1
   end
 
-  * delay from the changing input to the last register input that settles,
-  * where an input that never switched makes the code wrong
+  * the changing input must cross before the bank's edge, and the register inputs must settle
+  * within the cycle after it; an input that never switched makes the code wrong
   let changed = 0
   if n gt 0 and n lt 32
     let changed = n
@@ -177,20 +188,21 @@ while n lt 64
     if crossing gt edge - 10p
       let wrong = wrong + 1
     end
-    let settled = crossing
+    let after = (time gt edge) * (time lt edge + period)
+    let settled = edge
     let bit = 0
     while bit lt 4
       set index = "$&bit"
       let expected = floor(code/2^bit) - 2*floor(code/2^(bit + 1))
       let off = expected*(v(xenc.d$index) lt vhalf) + (1 - expected)*(v(xenc.d$index) gt vhalf)
-      let latest = vecmax(before * off * time)
+      let latest = vecmax(after * off * time)
       if latest gt settled
         let settled = latest
       end
       let bit = bit + 1
     end
-    if settled - crossing gt worst
-      let worst = settled - crossing
+    if settled - edge gt worst
+      let worst = settled - edge
     end
   end
   if wrong gt 0
@@ -199,9 +211,9 @@ while n lt 64
   let n = n + 1
 end
 
-let t_to_q_ps = worst*1e12
+let clk_to_d_ps = worst*1e12
 echo "encoder_errors = $&errors"
-echo "t_to_q_ps = $&t_to_q_ps"
+echo "clk_to_d_ps = $&clk_to_d_ps"
 * ngspice -b would run the .tran line a second time after this block
 quit
 .endc

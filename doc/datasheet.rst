@@ -8,7 +8,8 @@ built from sg13_lv devices only and runs from 1.08 to 1.32 V over 0 to 100 C. Th
 from outside.
 
 The IP has two parts. The analog top (``cells/appdrop.spice``) holds the rppd ladder, 31 comparator
-slices, the bias block, the clock and cal buffers and the encoder with its output register. The
+slices, the bias block, the clock and cal buffers, the thermometer bank and the encoder with its
+output register. The
 calibration controller (``rtl/cal_ctrl.sv``) is synthesisable SystemVerilog placed beside it. Each slice
 is a resistively loaded NMOS preamp, a StrongARM latch with a 4-bit cap_cmim trim on its integrating
 nodes, buffers and an SR latch. The drawn slice is below.
@@ -30,8 +31,8 @@ vrefh, vrefl       input      ladder ends, 1.05 V and 0.65 V
 clk                input      500 MS/s, the comparators evaluate while it is high
 cal                input      high shorts every preamp input to its own tap and adds the half step
 trim0..trim123     input      slice k takes trim(4k-4) to trim(4k-1), LSB first, 1000 is mid-code
-t1..t31            output     latch outputs, high when vin is above the slice's threshold
-b4..b0             output     binary code, registered on the rising edge of clk
+t1..t31            output     banked decisions of the previous edge, high when vin was above the threshold
+b4..b0             output     binary code, registered on the rising edge of clk, two cycles of latency
 =================  =========  ===========================================================
 
 Calibration controller:
@@ -41,7 +42,7 @@ Port           Direction  Description
 =============  =========  ==============================================================
 clk            input      the converter clock
 rst_n          input      active low, asserted asynchronously, released through two registers
-t[31:1]        input      the top's t1..t31
+t[31:1]        input      the top's t1..t31 (banked)
 cal            output     to the top's cal, high during the search, changes on falling edges
 done           output     high once the trims are frozen, until the next reset
 trim[123:0]    output     to the top's trim ports, 1000 for every slice during reset
@@ -64,8 +65,10 @@ Calibration
 When rst_n rises the controller raises cal, so every preamp input sits on its own tap and a high t
 means that the slice's threshold is still below its tap. It then runs a 4-bit offset-binary search on
 all 31 trims at once. For each bit from the MSB down it sets the trial code, waits one cycle because
-the decision on the edge where the trim capacitors switch is disturbed, counts eleven decisions, and
-keeps the bit when at least six were high. Raising the code raises the threshold. While cal is high
+the decision on the edge where the trim capacitors switch is disturbed, takes eleven decisions, and
+keeps the bit when at least six were high. Each decision reaches the controller through the bank two
+edges after it is made, so the controller counts ten and reads the eleventh from t on the edge that
+sets the next trial code. The trims therefore change on rising edges and have a whole cycle to settle. Raising the code raises the threshold. While cal is high
 one extra trim unit sits on the latch's second node, which shifts the threshold by half a step, so the
 frozen threshold lands within half a step of the tap.
 
@@ -78,7 +81,7 @@ decisions ignored while the taps settle     4 to 7
 bit 3, 2, 1 and 0 decided                   20, 33, 46 and 59
 cal falls                                   falling edge after 59
 done rises                                  61 (64 allowed)
-first code to use                           63
+first code to use (registered)              64
 ==========================================  ==================================
 
 cal falls on a falling edge because dropping it while the comparators evaluate would share their
@@ -188,9 +191,34 @@ their taps on the ramp").
 Power
 -----
 
-The converter draws 11.73 mW at tt and 500 MS/s from the supply and both ladder ends together (9.01,
-9.85 and 14.26 mW at ss_cold, ss_hot and ff_cold), from the adc_ramp runs of a CI run of commit
-3b5a1d2, extracted slice. The controller's power was not simulated.
+The converter draws 11.13 mW at tt and 500 MS/s from the supply and both ladder ends together, with
+the thermometer bank in and the cut clock buffer (adc_ramp at tt, extracted slice, development run).
+Before the bank and the cut it drew 11.73 mW at tt, and 9.01, 9.85 and 14.26 mW at ss_cold, ss_hot and
+ff_cold (adc_ramp, CI run of commit 3b5a1d2). The lock states power at tt only, so the other corners
+were not run again. The controller's power was not simulated.
+
+The breakdown below comes from ``make power`` (``appdrop/power_breakdown.py``), which runs a copy of
+the top whose blocks each draw through their own 0 V source over a 32-cycle ramp at tt with trims at
+1000 (development run, extracted slice). The two runs average different ramps (32 and 128 cycles),
+and their totals differ by 0.12 mW.
+
+=====================================  ======
+Block                                  mW
+=====================================  ======
+31 slices (preamps and StrongARMs)     8.60
+Clock buffer with its spine            1.18
+Ladder (both reference sources)        1.11
+Thermometer bank                       0.24
+Encoder and output register            0.09
+Bias                                   0.04
+Cal buffer                             0.00
+Total                                  11.25
+=====================================  ======
+
+The slices take 8.6 mW against the 7.2 mW that the plan gave their preamps and StrongARMs. The clock
+buffer was cut from 2.08 mW to 1.18 mW (its last stage from 128 and 384 um to 40 and 120 um), and the
+switched capacitance of its own loads sets a floor near 0.76 mW, so the 10.8 mW aim needs the slices'
+current to come down.
 
 Plots
 -----

@@ -438,3 +438,15 @@ loss at 249.88 MHz from them. The CI run of 00c5a4e (extracted slice) gives 29.1
 against 5.9 to 7.2 before. The model also prints the worst SNDR with each term left out, which shows that the aperture
 spread and the feedthrough still take about 0.8 dB each at ss_hot.
 
+
+Late decisions reached the output register after its edge
+---------------------------------------------------------
+The first encoder took t straight from the slices' SR latches. At ss_cold a decision within about
+40 uV of its threshold sets t 1.44 to 1.60 ns after its rising edge, against 1.18 ns at 1 mV, because
+the StrongARM only resolves as precharge begins. The multiplexer tree needs about 0.6 ns more, so it
+reached the output register after the next edge. One extracted slice on t4 with the other t held for
+code 3 gave code 5 at 40 to 20 uV of overdrive and code 7 at 10 and 5 uV (design review, fault 30).
+The ramps showed none of it, since a 128-cycle ramp samples that close to a threshold about once in
+three ramps. A thermometer bank of 31 flip-flops (``cells/bank.spice``) now takes every raw decision
+on the register's clock, the encoder works from the banked code with a whole cycle, and the output has
+two cycles of latency. The controller reads the banked code.

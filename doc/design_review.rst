@@ -488,5 +488,87 @@ The bus (fault 10 of the plan's review) carries 1.63 pF at ss_cold on the schema
 ``bus_bandwidth``, open). The StrongARM's regeneration time constant on the extracted slice in that run
 is 39.8, 95.0, 73.6 and 24.2 ps at tt, ss_cold, ss_hot and ff_cold against 40 ps, and its
 clock-to-output delay at 1 mV is 694, 1176, 1101 and 489 ps against 450 ps (``latch_tau``, rows
-``latch_tau`` and ``clock_to_t``, open). The ramp still takes every code in order at every corner in
-that run, since the register samples t one period after the decision.
+``latch_tau`` and ``clock_to_t``, open). A ramp cannot show what a slow decision does to the code,
+since it samples within 40 uV of a threshold about once in three ramps, so the encoder's side of it is
+covered by ``late_decision`` below.
+
+Review of the drawn slice and of the thermometer bank
+------------------------------------------------------
+
+The landed cells, the controller, its constraints, the model and the pending list were read again,
+and one extracted slice was run at ss_cold through the encoder and register. The plan's repair for the
+first fault (a thermometer bank) had a review of its own, faults 36 to 40. Faults 32, 33 and 41 belong
+to the input network and the comparator noise and stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 26 36
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by, and the figure
+   * - 30
+     - At ss_cold a decision within about 40 uV of its threshold set t 1.44 to 1.60 ns after its edge,
+       and the multiplexer tree reached the output register after the next edge. One slice on t4 gave
+       codes 5 and 7 for a 3 to 4 step.
+     - A bank of 31 flip-flops on t ahead of the encoder, clocked with the output register
+       (``cells/bank.spice``). The output has two cycles of latency.
+     - ``late_decision`` (row ``wrong_codes``, development runs, extracted slice): 0 wrong codes at
+       every corner for taps 4, 8, 16, 20 and 24, after a low and a high decision, from 40 mV down to
+       0.3 uV of overdrive. The latest t came 925, 1827, 1703 and 726 ps after the slice's clock at tt,
+       ss_cold, ss_hot and ff_cold, so a rising t is not cut off at 1.6 ns as the plan assumed, and the
+       bank keeps 0.18 ns of setup at ss_cold.
+   * - 31
+     - The controller's constraints gave t a 1.2 ns input delay, 0.35 ns earlier than the slow
+       corner's latest t, and the vote counters added raw t into multi-bit registers.
+     - The controller reads the banked code, whose constraints follow the bank's clock-to-output.
+     - ``cal_flow`` (development run): setup slack 0.102 ns, hold slack 0.086 ns, 0 routing
+       violations, with t's input delay at 0.8 ns most and 0 least.
+   * - 34
+     - Power 11.73 mW at tt left 2 % under 12 mW, the clock buffer drew about 2.1 mW against 1.2 mW,
+       and no breakdown by block was published.
+     - The clock buffer's taper and last stage cut from 713 to 239 um of gate, a breakdown bench
+       (``make power``), and the breakdown in the datasheet.
+     - adc_ramp at tt with the bank (development run, extracted slice): 11.13 mW, 0 code errors. The
+       clock buffer with its spine takes 1.18 mW. The 10.8 mW aim is missed (``power_aim``).
+   * - 35
+     - The pending rows excused clock_to_t by the ramps, and the crossings table predates the
+       hysteresis repair.
+     - The rows reworded. The crossings are to be rerun on the final cells.
+     - Reading of ``signoff/pending``. The crossings were not rerun (``crossings_not_run``).
+   * - 36
+     - Applying each trial code on the falling edge saves nothing after a registered decide, or makes
+       the 124 trim outputs half-cycle paths about 0.4 ns short at the slow corner.
+     - The trims change on the rising edge. At the edge that reads the last vote the controller keeps
+       the bit for six counted votes, or five and the last banked decision high. Decide edges stay
+       20, 33, 46 and 59 and done stays at 61.
+     - ``cal_rtl`` (0 failures, done at 61) and adc_run at tt (development run, extracted slices,
+       seed 7): 61 cycles, 0 code errors, 0 trim errors.
+   * - 37
+     - The bank switches about 11.5 fF of clock a flip-flop, about 0.3 mW, which would take tt past
+       12 mW.
+     - The clock-buffer cut lands with the bank, measured on a tt adc_ramp with the bank in.
+     - Breakdown at tt (development run): bank 0.24 mW. adc_ramp 11.13 mW.
+   * - 38
+     - A 0.3 ns minimum input delay on t hid a hold failure of about 0.06 ns at the fast corner.
+     - t's minimum input delay is 0 and its maximum covers the slow corner's clock buffer, the bank's
+       clock-to-output and its wire. The flow may not use the largest delay cell, which stalled the
+       hold repair.
+     - ``cal_flow`` as in 31. ``late_decision`` measures the clk pin to a banked output at 122 ps
+       at the earliest (ff_cold) and 458 ps at the latest (ss_hot) before the wire to the controller.
+   * - 39
+     - Benches that pair a code with its input still assumed one cycle of latency.
+     - Two cycles in ``appdrop/measure.py`` and ``appdrop/adc_run.py``, codes counted from done + 3,
+       encoder_codes expecting code n after edge n + 1 with t changing 0.4 ns before the bank's edge.
+     - ``tests/test_measure.py`` (wrong latencies 1 and 3 fail), ``tests/test_adc_run.py``,
+       ``encoder_codes`` (0 errors at ss_cold, development run), adc_run at tt as in 36.
+   * - 40
+     - cal_rtl's comparator model gave t 1.2 ns after each decision with no bank, so a controller whose
+       vote window missed the bank's cycle still passed.
+     - A one-cycle register on t in the bench's comparator model, and any trim that changes within
+       1.1 ns before a rising edge makes that decision unknown. The bench also fails a trim that changes
+       away from the four decide edges.
+     - ``cal_rtl`` (0 failures). On scratch copies, a controller that counts one cycle early gave 204
+       failures, a vote window one edge early 248, and trims updated on the falling edge 33. The planted
+       keep-rule fault gives 248.

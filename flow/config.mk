@@ -24,6 +24,12 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export HOLD_SLACK_MARGIN = 0.05
 
+# hold delay cells
+# t may change right after the clock pin at the fast corner and arrives late at the slow one, so
+# its paths need about 0.1 ns of hold delay at little cost in setup. The largest delay cell gives
+# 0.28 ns at the fast corner for 0.6 ns at the slow one, and with it the hold repair stalled short.
+export DONT_USE_CELLS = sg13g2_dlygate4sd3_1
+
 # routing
 # The platform's tracks miss the cells' 0.48 by 0.42 um grid, which triples the routing time.
 export MAKE_TRACKS = $(CAL_FLOW_DIR)/make_tracks.tcl

@@ -4,10 +4,12 @@ current_design cal_ctrl
 set clk_period 2.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# slice outputs
-# t changes up to 1.2 ns after the rising edge that makes the decision, and no earlier than 0.3 ns.
-set_input_delay -max 1.2 -clock clk [get_ports {t[*]}]
-set_input_delay -min 0.3 -clock clk [get_ports {t[*]}]
+# banked code
+# clk pin to a banked output is 0.46 ns at most (late_decision, ss_hot), and the wire to this block is
+# budgeted at the rest.
+set_input_delay -max 0.8 -clock clk [get_ports {t[*]}]
+# The fast corner's t comes 0.1 to 0.2 ns after the clk pin, ahead of this block's own 0.24 ns tree.
+set_input_delay -min 0 -clock clk [get_ports {t[*]}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {t[*]}]
 
 # reset
@@ -22,7 +24,7 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports rst_n]
 set_output_delay 0.4 -clock clk [get_ports {trim[*] cal done}]
 set_load 0.01 [get_ports {trim[*] cal done}]
 
-# cal leaves on the falling edge after the codes freeze, and codes count from four rising edges
+# cal leaves on the falling edge after the codes freeze, and codes count from five rising edges
 # later. We let it reach the slices by the second rising edge, because the clock tree alone takes
 # about half of the half cycle at the slow corner.
 set_multicycle_path 2 -setup -to [get_ports cal]

@@ -69,7 +69,9 @@ def metastable_band(parameters):
 
     The latch resolves at resolve_1mv with 1 mV and takes tau longer for every factor of e less, and
     precharge starts half a cycle after the rising edge. An unresolved decision leaves the SR latch at the
-    previous one.
+    previous one. A decision that resolves late still reaches the thermometer bank before its edge, and
+    the late_decision bench finds no code other than the previous and the new one, so this band is all
+    that remains of metastability at the output.
     """
     if parameters.tau <= 0:
         return 0.0

@@ -2,9 +2,11 @@
 //
 // After reset is released, cal is raised so that every preamp input sits on its own tap, and each
 // slice's 4-bit trim code is found by an offset-binary search from the MSB down, all slices in
-// parallel. A trial bit is kept when most of VOTES decisions say the threshold is still below the
-// tap. The codes are then frozen, cal falls on the next falling clock edge, and done rises on the
-// second rising edge after that.
+// parallel. t is the banked thermometer code, so a decision reaches the controller two rising
+// edges after it is made. A trial bit is kept when most of VOTES decisions say the threshold is
+// still below the tap, and the last of them is taken straight from t on the edge that sets the
+// next trial code. The codes are then frozen, cal falls on the next falling clock edge, and done
+// rises on the second rising edge after that.
 
 `timescale 1ns / 1ps
 
@@ -50,6 +52,10 @@ module cal_ctrl #(
     logic decide;
 
     // sample and decide are registered, because each enables about 250 registers at 2 ns
+    // A trial code set on a rising edge is first decided on the next one, and that decision is
+    // banked one edge later and read on the edge after. sample therefore counts the decisions read
+    // on the third to the twelfth edge after a code changes, and decide takes the eleventh on the
+    // thirteenth.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             state <= START;
@@ -87,7 +93,7 @@ module cal_ctrl #(
                         end
                     end else begin
                         timer <= timer + 1'b1;
-                        sample <= timer < VOTES;
+                        sample <= timer >= 1 && timer < VOTES;
                         decide <= timer == VOTES;
                     end
 
@@ -105,8 +111,8 @@ module cal_ctrl #(
 
     // cal leaves on the falling edge
     // cal falls half a cycle after the codes freeze, away from the edge on which the comparators
-    // start to evaluate. Codes count from two cycles after done, when the bus has recovered from
-    // the preamp inputs moving back onto it.
+    // start to evaluate. The first code to use is registered three cycles after done, when the bus
+    // has recovered from the preamp inputs moving back onto it.
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) cal <= 1'b0;
         else          cal <= busy;
@@ -117,7 +123,9 @@ module cal_ctrl #(
         logic [BITS-1:0] code;
         logic keep;
 
-        assign keep = votes > VOTES / 2;
+        // The last vote comes from t itself, so the update lands on the edge that reads it and the
+        // new trims still have a whole cycle to settle before the next decision.
+        assign keep = votes > VOTES / 2 || (votes == VOTES / 2 && t[k]);
 
         always_ff @(posedge clk or negedge reset_n)
             if (!reset_n) begin
@@ -127,8 +135,7 @@ module cal_ctrl #(
                 votes <= votes + t[k];
             end else if (decide) begin
                 votes <= '0;
-                if (keep) code <= code | (trial_bit >> 1);
-                else      code <= (code & ~trial_bit) | (trial_bit >> 1);
+                code <= (code & ~trial_bit) | ({BITS{keep}} & trial_bit) | (trial_bit >> 1);
             end
 
         assign trim[BITS*k-1 -: BITS] = code;

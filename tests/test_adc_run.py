@@ -31,21 +31,21 @@ def converter_record(offsets_mv, codes_frozen, release_edge=3, done_edge=63, ram
     vin = np.interp(time, [0, start, stop], [VREF_LOW - lsb / 2, VREF_LOW - lsb / 2, VREF_LOW + 32.5 * lsb])
     sampled = np.interp(edges, time, vin)
 
-    # each slice decides at an edge and holds from 0.6 ns after it to 0.6 ns after the next
+    # each slice decides at an edge, and the bank holds that decision from 0.4 ns after the next edge
     levels = {"time": time}
     thermometer = []
     for k in range(1, SLICES + 1):
         decisions = sampled > tap_level(k) + offsets_mv[k - 1] * 1e-3
         decisions[:done_edge + 1] = False
         thermometer.append(decisions)
-        levels[f"v(t{k})"] = step_wave(time, edges + 0.6e-9, np.concatenate(([0], decisions * VDD)))
+        levels[f"v(t{k})"] = step_wave(time, edges[1:] + 0.4e-9, np.concatenate(([0], decisions[:-1] * VDD)))
     codes = np.sum(thermometer, axis=0)
 
-    # register: the code of edge n appears after edge n + 1
+    # register: the code of edge n appears after edge n + 2
     columns = {"time": time, "v(clk)": clk, "v(vsrc)": vin, "v(supply)": np.full_like(time, VDD)}
     for bit, name in zip(range(4, -1, -1), measure.BITS):
         levels_bit = ((codes >> bit) & 1) * VDD
-        columns[name] = step_wave(time, edges[1:] + 0.2e-9, np.concatenate(([0], levels_bit[:-1])))
+        columns[name] = step_wave(time, edges[2:] + 0.2e-9, np.concatenate(([0], levels_bit[:-2])))
 
     release = edges[release_edge] - PERIOD / 2
     done_rise = edges[done_edge] + 50e-12
@@ -93,7 +93,7 @@ def test_trims_sent_to_the_neighbouring_slice_fail():
 def test_cal_cycles_counts_edges_between_release_and_done():
     edges = (np.arange(100) + 0.5) * PERIOD
     assert cal_cycles(edges, edges[3] - PERIOD / 4, edges[63] + 50e-12) == 61
-    assert counted_cycles(edges, edges[63] + 50e-12) == 65
+    assert counted_cycles(edges, edges[63] + 50e-12) == 66
 
 
 def test_frozen_codes_read_lsb_first_and_slice_one_first():

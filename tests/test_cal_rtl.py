@@ -17,6 +17,12 @@ def copy_of_project(folder):
     return folder
 
 
+def edit(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, f"{old!r} not found once in {path}"
+    path.write_text(text.replace(old, new))
+
+
 # bench
 def test_bench_passes(tmp_path):
     _, figures = run_bench(tmp_path / "run")
@@ -37,6 +43,132 @@ def test_inverted_keep_rule_fails_the_bench(tmp_path):
     output, figures = run_bench(tmp_path / "run", root=copy)
     assert figures["failures"] > 0
     assert "froze code" in output
+
+
+def test_controller_counting_one_cycle_early_fails(tmp_path):
+    copy = copy_of_project(tmp_path / "copy")
+    source = copy / "rtl/cal_ctrl.sv"
+    edit(source, "sample <= timer >= 1 && timer < VOTES;", "sample <= timer < VOTES;")
+    edit(source, "assign keep = votes > VOTES / 2 || (votes == VOTES / 2 && t[k]);",
+         "assign keep = votes > VOTES / 2;")
+
+    output, figures = run_bench(tmp_path / "run", root=copy)
+    assert figures["failures"] > 0
+    assert "froze code" in output
+
+
+def test_vote_window_one_cycle_early_freezes_unknown_codes(tmp_path):
+    copy = copy_of_project(tmp_path / "copy")
+    edit(copy / "rtl/cal_ctrl.sv", "sample <= timer >= 1 && timer < VOTES;", "sample <= timer < VOTES - 1;")
+
+    output, figures = run_bench(tmp_path / "run", root=copy)
+    assert figures["failures"] > 0
+    assert figures["unknown_outputs"] > 0
+    assert "froze code X" in output
+
+
+def test_code_left_out_of_reset_is_unknown(tmp_path):
+    copy = copy_of_project(tmp_path / "copy")
+    edit(copy / "rtl/cal_ctrl.sv", "votes <= '0;\n                code <= MID_CODE;\n", "votes <= '0;\n")
+
+    output, figures = run_bench(tmp_path / "run", root=copy)
+    assert figures["unknown_outputs"] > 0
+    assert "is not 1000 during reset" in output
+
+
+def test_trims_updated_on_the_falling_edge_fail(tmp_path):
+    copy = copy_of_project(tmp_path / "copy")
+    source = copy / "rtl/cal_ctrl.sv"
+    edit(source, "always_ff @(posedge clk or negedge reset_n)\n            if (!reset_n) begin\n"
+                 "                votes <= '0;",
+         "always_ff @(negedge clk or negedge reset_n)\n            if (!reset_n) begin\n"
+         "                votes <= '0;")
+
+    output, figures = run_bench(tmp_path / "run", root=copy)
+    assert figures["failures"] > 0
+    assert "trims change 1.00 ns after rising edge 19" in output
+
+
+def test_relative_run_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    _, figures = run_bench("run")
+    assert figures["failures"] == 0
+    assert (tmp_path / "run" / "cal_rtl.log").exists()
+
+
+# comparator model
+# Rising edges at 1, 3, 5 ns and so on. All 31 slices decide high from the edge at 5 ns, so t must
+# turn high after the edge at 7 ns. Slice 1's trim changes 1.0 ns before the edge at 9 ns, slice 2's
+# 1.2 ns before the edge at 13 ns and slice 3's 0.05 ns after the edge at 15 ns.
+PROBE = """
+`timescale 1ns / 1ps
+module probe;
+    logic clk = 1'b0;
+    logic cal = 1'b0;
+    int vin_uv = 0;
+    logic [31:1] bit3 = '1, bit2 = '0, bit1 = '0, bit0 = '0;
+    logic [31:1] t;
+
+    comparator_bank #(.NOISE_UV(0)) bank (
+        .clk(clk), .cal(cal), .vin_uv(vin_uv),
+        .trim_bit3(bit3), .trim_bit2(bit2), .trim_bit1(bit1), .trim_bit0(bit0), .t(t)
+    );
+
+    always #1 clk = ~clk;
+
+    task automatic show();
+        $display("at %0.2f t = %b", $realtime, t);
+    endtask
+
+    initial begin
+        #0.5;
+        for (int k = 1; k <= 31; k++) bank.offset_uv[k] = 0;
+        #4.0 vin_uv = 500000;
+        #2.6 show();
+        #0.9 show();
+        bit0[1] = 1'b1;
+        #3.8 bit0[2] = 1'b1;
+        #0.1 show();
+        #2.0 show();
+        #1.15 bit0[3] = 1'b1;
+        #0.85 show();
+        #2.0 show();
+        #2.0 show();
+        $finish;
+    end
+endmodule
+"""
+
+
+def probe_model(folder):
+    folder.mkdir(parents=True)
+    (folder / "probe.sv").write_text(PROBE)
+    image = folder / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "probe", "-o", str(image),
+                    str(ROOT / "benches/cal_rtl/comparator_bank.sv"), str(folder / "probe.sv")],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    values = {}
+    for line in output.splitlines():
+        if line.startswith("at "):
+            time, bits = line[3:].split(" t = ")
+            values[time] = bits[::-1]
+    return values
+
+
+def test_model_banks_each_decision_for_one_cycle(tmp_path):
+    t = probe_model(tmp_path / "probe")
+    assert t["7.10"] == "0" * 31
+    assert t["8.00"] == "1" * 31
+
+
+def test_model_marks_trims_that_change_close_to_an_edge(tmp_path):
+    t = probe_model(tmp_path / "probe")
+    assert t["11.90"] == "x" + "1" * 30
+    assert t["13.90"] == "1" * 31
+    assert t["15.90"] == "1" * 31
+    assert t["17.90"] == "11x" + "1" * 28
+    assert t["19.90"] == "1" * 31
 
 
 def test_compile_error_fails(tmp_path):

@@ -98,7 +98,7 @@ def test_ideal_ramp_has_every_code(tmp_path):
     inputs = ramp()
     write_record(tmp_path, inputs, registered(inputs))
     found = codes_figures(tmp_path)
-    assert found == {"code_errors": 0, "codes_seen": 32, "cycles": 127, "missing_codes": 0, "reversals": 0}
+    assert found == {"code_errors": 0, "codes_seen": 32, "cycles": 126, "missing_codes": 0, "reversals": 0}
 
 
 def test_dropped_code_is_one_missing(tmp_path):
@@ -178,7 +178,7 @@ def test_turn_with_right_latency(tmp_path):
     assert (found["code_errors"], found["codes_seen"]) == (0, 32)
 
 
-@pytest.mark.parametrize("latency", [0, 2])
+@pytest.mark.parametrize("latency", [1, 3])
 def test_turn_with_wrong_latency(tmp_path, latency):
     inputs = turning_ramp()
     write_record(tmp_path, inputs, registered(inputs, latency))
@@ -323,7 +323,7 @@ def test_bad_record_raises(tmp_path, edit):
 def test_eight_edges_are_needed(tmp_path):
     inputs = ramp(8)
     columns = measure.read_columns(write_record(tmp_path, inputs, registered(inputs)))
-    assert measure.check_codes(columns).cycles == 7
+    assert measure.check_codes(columns).cycles == 6
 
     columns = measure.read_columns(write_record(tmp_path, inputs[:7], registered(inputs[:7])))
     with pytest.raises(MeasureError, match="edges"):

@@ -12,6 +12,9 @@ module cal_rtl_tb;
 
     // rising edges after rst_n rises
     localparam int CAL_RISE_EDGE = 3;
+    localparam int FIRST_DECIDE_EDGE = 20;
+    localparam int DECIDE_SPACING = 13;
+    localparam int LAST_DECIDE_EDGE = 59;
     localparam int CAL_FALL_EDGE = 59;
     localparam int DONE_EDGE = 61;
     localparam int DONE_LIMIT = 64;
@@ -89,6 +92,7 @@ module cal_rtl_tb;
     int low_edges = 0;
     bit armed = 0;
     realtime last_fall = -1.0;
+    realtime last_rise = -1.0;
     int cal_rises = 0;
     int cal_falls = 0;
     int cal_fall_edges = 0;
@@ -100,6 +104,7 @@ module cal_rtl_tb;
     end
 
     always @(negedge clk) last_fall = $realtime;
+    always @(posedge clk) last_rise = $realtime;
 
     always @(negedge rst_n) begin
         low_edges = 0;
@@ -145,6 +150,17 @@ module cal_rtl_tb;
         end
     end
 
+    // trial codes
+    // Each code changes right after a decide edge and nowhere else. A change on any other edge, or
+    // between edges, means that the vote window or the update has moved against the bank's cycle.
+    always @(trim_bit3 or trim_bit2 or trim_bit1 or trim_bit0) if (rst_n === 1'b1) begin
+        if ($realtime != last_rise)
+            fail($sformatf("trims change %0.2f ns after rising edge %0d", $realtime - last_rise, edges));
+        else if (edges < FIRST_DECIDE_EDGE || edges > LAST_DECIDE_EDGE
+                 || (edges - FIRST_DECIDE_EDGE) % DECIDE_SPACING != 0)
+            fail($sformatf("trims change on rising edge %0d, not a decide edge", edges));
+    end
+
     always @(posedge done) if (rst_n === 1'b1) begin
         if (edges > worst_done_edges) worst_done_edges = edges;
         if (cal_falls != 1) fail("done rises before cal has fallen");
@@ -160,6 +176,7 @@ module cal_rtl_tb;
     task automatic calibrate(input int seed, input realtime release_phase, input int abort_edge);
         logic [123:0] frozen;
         logic [15:0] allowed;
+        logic [3:0] code;
 
         #(0.3) rst_n = 1'b0;
         bank.draw_offsets(seed);
@@ -185,10 +202,11 @@ module cal_rtl_tb;
 
         for (int k = 1; k <= 31; k++) begin
             allowed = allowed_codes(bank.offset_uv[k]);
-            if ($isunknown(code_of(k)) || !allowed[code_of(k)])
+            code = code_of(k);
+            if ($isunknown(code) || !allowed[code])
                 fail($sformatf("seed %0d slice %0d offset %0d uV froze code %0d, expected mask %b",
-                               seed, k, bank.offset_uv[k], code_of(k), allowed));
-            if (!$isunknown(code_of(k))) codes_seen[code_of(k)] = 1'b1;
+                               seed, k, bank.offset_uv[k], code, allowed));
+            if (!$isunknown(code)) codes_seen[code] = 1'b1;
         end
 
         frozen = all_trims();

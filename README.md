@@ -11,8 +11,8 @@ from sg13_lv devices only and runs from 1.08 to 1.32 V over 0 to 100 C. The inpu
 vrefh ─ ladder (32 × rppd, 4.5 Ω) ─ tap1..tap31                    │
 vrefl ─┘          │                                                 ▼
                   ▼
-   slice k:  input switch ─ preamp ─ StrongARM + 4-bit MIM trim ─ buffers ─ SR latch ── t1..t31 ─ encoder ─ register ─ b[4:0]
-                  ▲ cal         ▲ vbias        ▲ clk   ▲ trim[4k-1:4k-4]
+   slice k:  input switch ─ preamp ─ StrongARM + 4-bit MIM trim ─ buffers ─ SR latch ─ bank ─ encoder ─ register ─ b[4:0]
+                  ▲ cal         ▲ vbias        ▲ clk   ▲ trim[4k-1:4k-4]               └─ t1..t31 (banked)
                               bias (beta multiplier, start-up)    clock buffer ◄─ clk
 ```
 
@@ -23,9 +23,11 @@ load one side by the state it holds. The integrating nodes carry complementary c
 code c switches c units onto node a and 15 − c onto node b. While cal is high, a PMOS shunt ties the
 preamp input to the slice's own tap and one unit is added to node b, so that a 4-step
 successive-approximation search leaves the threshold within half a step of the tap. Every trim bit and
-cal pass through two inverters inside the slice. The thermometer code goes through a multiplexer encoder
-(two 7:3 encoders and 18 two-input multiplexers, the last stage selected by t16) into a five-bit register,
-so the output has one cycle of latency.
+cal pass through two inverters inside the slice. A bank of 31 flip-flops, clocked with the output
+register, takes the slices' decisions, because a decision within a few tens of microvolts of its
+threshold can come 1.6 ns after its edge at ss_cold. The banked code goes through a multiplexer encoder
+(two 7:3 encoders and 18 two-input multiplexers, the last stage selected by t16) into a five-bit register
+a cycle later, so the output has two cycles of latency.
 
 ## Ports
 
@@ -37,8 +39,8 @@ so the output has one cycle of latency.
 | clk | input | 500 MS/s, comparators evaluate while it is high |
 | cal | input | high shorts every preamp input to its own tap and adds the half step |
 | trim0..trim123 | input | slice k takes trim(4k−4) to trim(4k−1), LSB first (1000 is mid-code) |
-| t1..t31 | output | latch outputs, for the calibration controller |
-| b4..b0 | output | binary code, registered on the rising edge of clk |
+| t1..t31 | output | banked thermometer code, the decisions of the previous rising edge, for the calibration controller |
+| b4..b0 | output | binary code, registered on the rising edge of clk, two cycles after the sample |
 
 The calibration controller (rtl/cal_ctrl.sv, synthesisable SystemVerilog) sits beside the top:
 
@@ -54,9 +56,13 @@ The calibration controller (rtl/cal_ctrl.sv, synthesisable SystemVerilog) sits b
 At the release of rst_n it raises cal and runs a 4-bit offset-binary search on all 31 trims at once.
 Each bit is set, the decision on the edge where the trim capacitors switch is ignored, and the bit is
 kept when at least six of the next eleven decisions are high (the same rule as slice_trim's search).
-Counted in rising clock edges after rst_n rises, cal rises on the falling edge after edge 3, the four
-bits are decided on edges 20, 33, 46 and 59, cal falls on the falling edge after 59, done rises on edge
-61 (the specification allows 64) and the first code to use is registered on edge 63. The bias settles
+A decision reaches the controller through the bank two edges after it is made. The controller counts
+ten of them and takes the eleventh straight from t on the edge that sets the next trial code, keeping
+the bit for six counted, or five counted and the last one high, so the trims still change on a rising
+edge with a whole cycle to settle. Counted in rising clock edges after rst_n rises, cal rises on the
+falling edge after edge 3, the four bits are decided on edges 20, 33, 46 and 59, cal falls on the
+falling edge after 59, done rises on edge 61 (the specification allows 64) and the first code to use
+is registered on edge 64. The bias settles
 in up to 879 ns (ss_hot), so rst_n must stay low for at least 1 us after the supply is valid.
 
 A bench that instantiates the top must not name a node on its instance line like a .param of signoff's
@@ -79,7 +85,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Codes in order, slow sine over 160 cycles, tt | 0 errors, 32 codes | 0 | adc_sine, extracted slice, CI run of 3b5a1d2 |
 | Codes in order at ss_cold, ss_hot and ff_cold, trims 1000 | 0 errors, 32 codes at each | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 (CI now takes the row at every corner from adc_run, after calibration) |
 | Codes in order at 750 MS/s, tt (stretch) | 0 errors | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
-| Power at 500 MS/s, supply and ladder, tt | 11.73 mW (9.01, 9.85 and 14.26 mW at ss_cold, ss_hot and ff_cold) | 12 mW | adc_ramp, extracted slice, CI run of 3b5a1d2 (trtol 25) |
+| Power at 500 MS/s, supply and ladder, tt | 11.13 mW with the bank and the cut clock buffer (11.73 mW before both, CI run of 3b5a1d2); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, extracted slice, development run |
 | Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values); one slice alone on its tap; in the converter the thresholds sit 1.37 to 3.26 mV above their taps on average (adc_run, extracted slices, CI run of ea6859f; trim_errors) | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
 | Residual offset at most 2 mV (stretch) | 2.16 mV worst, missed (1.99 mV in the CI run of 8e968bb) | 2 mV | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Offset sigma before trim | 3.14, 3.04, 3.16 and 3.14 mV over both taps | printed | slice_trim, extracted slice, CI run of 3b5a1d2 |
@@ -87,12 +93,13 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI runs of 2bd5e82 and 00c5a4e |
 | Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI runs of 2bd5e82 and 00c5a4e |
 | Controller bench, reset test | 0 failures, 0 unknown outputs, every code 0 to 15 frozen | 0 | cal_rtl (RTL, Icarus) |
-| Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.20 ns, hold slack 0.12 ns, 0 routing violations | at least 0, 0 | cal_flow (OpenROAD flow, development run) |
+| Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.10 ns, hold slack 0.09 ns, 0 routing violations, with the banked t's input delay at 0 to 0.8 ns | at least 0, 0 | cal_flow (OpenROAD flow, development run) |
 | DNL and INL after calibration | 0.36 and 0.34 LSB at tt, 0.29 and 0.28 at ss_cold, 0.35 and 0.35 at ss_hot, 0.37 and 0.34 at ff_cold | 0.6 and 0.5 LSB | model, CI runs of 3b5a1d2, 2bd5e82 and 00c5a4e (same figures) |
 | SNDR, 249.9 MHz sine at 500 MS/s | 29.16, 28.88, 28.34 and 29.48 dB (27.81 dB at ss_hot before its aperture and feedthrough terms came from the transient benches) | 28 dB | model, CI run of 00c5a4e |
 | Transistor converter against the model, 246.9 MHz sine, 81 samples, tt | 32 codes differ, each by one code, against 10.1 expected from the model's noise and metastability | printed | make nyquist (adc_run's converter and controller, extracted slices, seed 7) and model.compare, development run |
 | Model's levels against calibrated slices | 0.038, 0.038, 0.053 and 0.023 LSB at tt, ss_cold, ss_hot and ff_cold | 0.25 LSB | model_vs_slices, extracted slice, CI runs of 2bd5e82 and 00c5a4e |
-| Encoder and register, every code up and down | 0 errors at every corner | 0 | encoder_codes (project row) |
+| Bank, encoder and register, every code up and down, t changing 0.4 ns before the bank's edge | 0 errors at ss_cold, clock to the last register input 1.05 ns | 0 | encoder_codes (project row), development run |
+| Late decisions through the bank, encoder and register, taps 4, 8, 16, 20 and 24 | 0 wrong codes at every corner | 0 | late_decision (project row wrong_codes), extracted slice, development runs |
 | Hysteresis, both end taps | 0.23, 0.66 (missed), 0.20 and 0.16 mV at tt, ss_cold, ss_hot and ff_cold | 0.5 mV | slice_hysteresis (project row), extracted slice |
 | Latch time constant | 39.8, 95.0 (missed), 73.6 (missed) and 24.2 ps | 40 ps | latch_tau (project row), extracted slice |
 | Clock to t at 1 mV | 694, 1176, 1101 and 489 ps (missed at each) | 450 ps | latch_tau (project row), extracted slice |
