@@ -450,3 +450,39 @@ The ramps showed none of it, since a 128-cycle ramp samples that close to a thre
 three ramps. A thermometer bank of 31 flip-flops (``cells/bank.spice``) now takes every raw decision
 on the register's clock, the encoder works from the banked code with a whole cycle, and the output has
 two cycles of latency. The controller reads the banked code.
+
+A rising t is not cut off by precharge
+---------------------------------------
+The plan took about 1.6 ns after the edge as the latest t at ss_cold, on the reasoning that a decision
+not resolved when precharge begins leaves the SR latch on its old value. ``late_decision`` (development
+runs, extracted slice) found that this holds for a falling t only, which stops near 1.36 to 1.40 ns
+below 10 uV of overdrive. A rising t keeps growing as the overdrive shrinks, about 1.49 ns at 30 uV,
+1.6 ns at 2 to 5 uV and 1.83 ns at 0.3 uV at ss_cold (1.70 ns at ss_hot), likely because the SR latch
+regenerates from a runt pulse after precharge has begun (not confirmed by a run). Every such decision
+still reached the bank before its edge, with 0.18 ns of setup left at 0.3 uV, and no trial gave a code
+other than the previous or the new one. A latch that captures only during evaluation, or a StrongARM
+closer to the 40 ps time constant, would bound t near 1.4 ns.
+
+Hold repair of the controller stalled on the largest delay cell
+---------------------------------------------------------------
+With t's minimum input delay at 0, the routed controller missed hold at the fast corner by 8 to 13 ps
+in three flow runs. The repair reached for sg13g2_dlygate4sd3_1, which adds 0.28 ns at the fast corner
+and 0.6 ns at the slow one, so each insertion ate the setup margin of the same path and the repair
+stopped short. The flow now leaves that cell out (``DONT_USE_CELLS``), the repair uses 33 of the
+smaller dlygate4sd2 cells, and the slacks are 0.102 ns for setup and 0.086 ns for hold.
+
+Icarus reads unknown where the value is known
+---------------------------------------------
+In Icarus 13, ``$isunknown`` applied to a function's result or to an array element with a variable
+index returned 1 for known values in some contexts (small test programs and a scratch copy of the
+controller's bench). The bench and the comparator model now apply it to plain variables only, and a
+test checks that a trim that is never reset is still counted as unknown.
+
+The bank's cost in the converter benches
+----------------------------------------
+The 31 flip-flops add 682 transistors to a converter of about 1,500. The first 24 ns of the tt ramp
+took 256 s of CPU with the bank against 175 s without it (240 s with the bank and the old clock buffer,
+runs side by side on this machine), and a whole adc_run at tt took 4,849 s of ngspice CPU against
+2,786 s in the CI run of 00c5a4e, with three other simulations sharing the machine. The feedthrough row
+now takes its figure from the model bench, which runs the same deck whole, and encoder_codes runs at
+reltol 1e-3 (3.1 min at ss_cold with the same figures, against 6.4 min), to win some of it back.

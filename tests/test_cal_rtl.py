@@ -17,12 +17,6 @@ def copy_of_project(folder):
     return folder
 
 
-def edit(path, old, new):
-    text = path.read_text()
-    assert text.count(old) == 1, f"{old!r} not found once in {path}"
-    path.write_text(text.replace(old, new))
-
-
 # bench
 def test_bench_passes(tmp_path):
     _, figures = run_bench(tmp_path / "run")
@@ -45,48 +39,27 @@ def test_inverted_keep_rule_fails_the_bench(tmp_path):
     assert "froze code" in output
 
 
-def test_controller_counting_one_cycle_early_fails(tmp_path):
+# Deliberate test bugs in tests/cases, each with a line that the bench must print and the figures that
+# must not be zero
+CONTROLLER_BUGS = [
+    ("cal_ctrl_counts_one_cycle_early", "froze code", ["failures"]),
+    ("cal_ctrl_window_one_cycle_early", "froze code X", ["failures", "unknown_outputs"]),
+    ("cal_ctrl_code_not_reset", "is not 1000 during reset", ["unknown_outputs"]),
+    ("cal_ctrl_trims_on_falling_edge", "trims change 1.00 ns after rising edge 19", ["failures"]),
+]
+
+
+@pytest.mark.parametrize("bug, message, raised", CONTROLLER_BUGS)
+def test_controller_bug_fails_the_bench(tmp_path, bug, message, raised):
     copy = copy_of_project(tmp_path / "copy")
-    source = copy / "rtl/cal_ctrl.sv"
-    edit(source, "sample <= timer >= 1 && timer < VOTES;", "sample <= timer < VOTES;")
-    edit(source, "assign keep = votes > VOTES / 2 || (votes == VOTES / 2 && t[k]);",
-         "assign keep = votes > VOTES / 2;")
+    applied = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / f"{bug}.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
 
     output, figures = run_bench(tmp_path / "run", root=copy)
-    assert figures["failures"] > 0
-    assert "froze code" in output
-
-
-def test_vote_window_one_cycle_early_freezes_unknown_codes(tmp_path):
-    copy = copy_of_project(tmp_path / "copy")
-    edit(copy / "rtl/cal_ctrl.sv", "sample <= timer >= 1 && timer < VOTES;", "sample <= timer < VOTES - 1;")
-
-    output, figures = run_bench(tmp_path / "run", root=copy)
-    assert figures["failures"] > 0
-    assert figures["unknown_outputs"] > 0
-    assert "froze code X" in output
-
-
-def test_code_left_out_of_reset_is_unknown(tmp_path):
-    copy = copy_of_project(tmp_path / "copy")
-    edit(copy / "rtl/cal_ctrl.sv", "votes <= '0;\n                code <= MID_CODE;\n", "votes <= '0;\n")
-
-    output, figures = run_bench(tmp_path / "run", root=copy)
-    assert figures["unknown_outputs"] > 0
-    assert "is not 1000 during reset" in output
-
-
-def test_trims_updated_on_the_falling_edge_fail(tmp_path):
-    copy = copy_of_project(tmp_path / "copy")
-    source = copy / "rtl/cal_ctrl.sv"
-    edit(source, "always_ff @(posedge clk or negedge reset_n)\n            if (!reset_n) begin\n"
-                 "                votes <= '0;",
-         "always_ff @(negedge clk or negedge reset_n)\n            if (!reset_n) begin\n"
-         "                votes <= '0;")
-
-    output, figures = run_bench(tmp_path / "run", root=copy)
-    assert figures["failures"] > 0
-    assert "trims change 1.00 ns after rising edge 19" in output
+    for name in raised:
+        assert figures[name] > 0, name
+    assert message in output
 
 
 def test_relative_run_folder(tmp_path, monkeypatch):

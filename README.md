@@ -24,8 +24,8 @@ code c switches c units onto node a and 15 − c onto node b. While cal is high,
 preamp input to the slice's own tap and one unit is added to node b, so that a 4-step
 successive-approximation search leaves the threshold within half a step of the tap. Every trim bit and
 cal pass through two inverters inside the slice. A bank of 31 flip-flops, clocked with the output
-register, takes the slices' decisions, because a decision within a few tens of microvolts of its
-threshold can come 1.6 ns after its edge at ss_cold. The banked code goes through a multiplexer encoder
+register, takes the slices' decisions, because a decision within a few microvolts of its threshold
+can come 1.6 to 1.8 ns after its edge at ss_cold. The banked code goes through a multiplexer encoder
 (two 7:3 encoders and 18 two-input multiplexers, the last stage selected by t16) into a five-bit register
 a cycle later, so the output has two cycles of latency.
 
@@ -134,7 +134,9 @@ Run the tests:
     make test
 
 Other targets: `make sine`, `make slices` (offset search, 16 mismatch samples at both end taps),
-`make run` (reset, calibration by the controller through d_cosim, then the ramp), `make cal` (the
+`make run` (reset, calibration by the controller through d_cosim, then the ramp), `make late` (one
+slice's decisions close to its threshold through the bank, encoder and register), `make power` (power by
+block at tt), `make clock` (the clock buffer with its loads), `make cal` (the
 controller's Icarus bench), `make flow` (the controller through the OpenROAD flow), `make model` and
 `make agreement` (the error and noise model and its agreement with calibrated slices),
 `make reset-after-bias` (supply ramp, rst_n 1 us later, ss_hot), `make cal-match` (slices 2 and 16 at
@@ -153,7 +155,7 @@ the crossings of the operating ranges), `make signoff` (the whole sign-off run).
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, with the reason for each size |
-| benches | ngspice decks: converter, slice, input network, latch and bias benches; the controller's Icarus bench (benches/cal_rtl) |
+| benches | ngspice decks: converter, slice, input network, latch, late-decision, clock-buffer and bias benches; the controller's Icarus bench (benches/cal_rtl) |
 | appdrop | Python: code measurement, the slice offset search through libngspice, the calibrated converter bench, the controller's bench and flow runners, ngspice helpers |
 | rtl | the calibration controller and its d_cosim wrapper |
 | flow | the controller's configuration for the OpenROAD flow |
