@@ -20,7 +20,7 @@ CAL_CYCLES = 61
 TAIL_CYCLES = 2
 RECORD = "levels.txt"
 
-DECK = """* reset_after_bias: bias, two slices and the controller, reset released 1 us after the supply is valid
+DECK = """* reset_after_bias: bias, two slices with their bank flip-flops and the controller, reset released 1 us after the supply is valid
 .include {header}
 .include {netlist}
 .include {root}/benches/cal_ctrl.inc
@@ -53,7 +53,7 @@ xcal cal cal_slices supply vss cal_buffer
 {slices}
 {loads}
 
-* controller, with the absent slices' outputs held low
+* controller on the banked decisions, with the absent slices' outputs held low
 xcontroller clk rst_n {controller_t} cal done {controller_trims} cal_controller
 
 .tran 10p {end} 0 100p
@@ -79,7 +79,8 @@ def write_deck(folder, header, netlist, ramped):
     for k in range(1, 32):
         if k in SLICE_TAPS:
             trims = [f"trim{4 * k - 4 + bit}" for bit in range(BITS)]
-            slices.append(f"xslice{k} vin tap{k} clk vbias cal_slices {' '.join(trims)} t{k} supply vss slice")
+            slices.append(f"xslice{k} vin tap{k} clk vbias cal_slices {' '.join(trims)} decision{k} supply vss slice")
+            slices.append(f"xbank{k} decision{k} clk t{k} supply vss dff")
             loads.append(f"ct{k} t{k} vss 5f")
             controller_t.append(f"t{k}")
             saved += [f"v({name})" for name in trims]
@@ -117,7 +118,7 @@ def codes_of(folder, vdd):
 
 def main():
     if sys.argv[1:] == ["--signoff"]:
-        return recorded_run("reset_after_bias", "appdrop.reset_after_bias", ["slice", "ladder", "input_switch", "preamp", "strongarm", "trim_array", "sr_latch", "bias", "cal_buffer"], "ss_hot")
+        return recorded_run("reset_after_bias", "appdrop.reset_after_bias", ["slice", "ladder", "input_switch", "preamp", "strongarm", "trim_array", "sr_latch", "bias", "cal_buffer", "dff"], "ss_hot")
     try:
         folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         vdd = float(os.environ["SIGNOFF_VDD"])

@@ -7,7 +7,7 @@
 + tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31
 + vdd vss
 
-* Only these flip-flops take a raw decision, which can come 1.6 ns after its edge at ss_cold.
+* Only these flip-flops take a raw decision, which can come 1.8 ns after its edge at ss_cold.
 * The encoder then has a whole cycle from the banked code.
 xbank1 t1 clk tb1 vdd vss dff
 xbank2 t2 clk tb2 vdd vss dff

@@ -12,6 +12,6 @@ xrst_pa q_n r_n vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=
 xrst_pb q_n q vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u $ one pmos pulls up alone
 
 * output buffer
-xout_n t q_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ t8, t16 and t24 carry up to 27 fF of encoder selects plus 10 fF of wire
+xout_n t q_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sized for the encoder's selects on t8, t16 and t24 (27 fF and 10 fF of wire); t now drives one bank flip-flop and its wire
 xout_p t q_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice n for equal edges
 .ends sr_latch

@@ -87,7 +87,7 @@ first code to use (registered)              64
 cal falls on a falling edge because dropping it while the comparators evaluate would share their
 input charge with the bus during a decision. rst_n must stay low for at least 1 us after the supply is
 valid, because the bias settles in up to 879 ns (ss_hot, bias_start, schematic bias with the
-converter's vbias load). One run at ss_hot shows the rule: the bias block with its vbias load, two slices with mismatch and the controller, the supply ramped in 10 ns and rst_n released 1 us later. The two slices froze codes 7 and 5, the same as in a run that starts with the bias settled (``make reset-after-bias``, extracted slices).
+converter's vbias load). One run at ss_hot shows the rule: the bias block with its vbias load, two slices with mismatch and the controller, the supply ramped in 10 ns and rst_n released 1 us later. The two slices froze codes 7 and 5, the same as in a run that starts with the bias settled (``make reset-after-bias``, extracted slices, a run made before the thermometer bank and not repeated since).
 
 Results
 -------
@@ -113,11 +113,12 @@ DNL after calibration                            0.36 / 0.29 / 0.35 / 0.37 LSB  
 INL after calibration                            0.34 / 0.28 / 0.35 / 0.34 LSB               0.5 LSB     model, CI run of 3b5a1d2
 SNDR, 249.9 MHz sine                             29.16 / 28.88 / 28.34 / 29.48 dB            28 dB       model, CI run of 00c5a4e
 Model against calibrated slices                  0.038 / 0.038 / 0.053 / 0.023 LSB           0.25 LSB    model_vs_slices, extracted, CI 2bd5e82
-Power, 500 MS/s                                  11.73 / 9.01 / 9.85 / 14.26 mW              12 mW (tt)  adc_ramp, extracted, CI run of 3b5a1d2
+Power, 500 MS/s                                  11.13 mW at tt                              12 mW (tt)  adc_ramp, extracted, development run
 Bias settling after the supply ramp              551 / 771 / 879 / 335 ns                    1000 ns     bias_start, schematic
 Comparator noise, input-referred (estimate)      0.32 / 0.32 / 0.38 / 0.29 mV rms            none        .noise in the model bench, CI 2bd5e82
 Latch time constant                              39.8 / 95.0 / 73.6 / 24.2 ps                40 ps       latch_tau, extracted, CI of 8e968bb
-Controller setup and hold slack, 2 ns            0.20 and 0.12 ns, 0 routing violations      0           cal_flow, routed, slow and fast Liberty
+Controller setup and hold slack, 2 ns            0.10 and 0.09 ns, 0 routing violations      0           cal_flow, routed, slow and fast Liberty
+Late decisions, codes other than old and new     0 / 0 / 0 / 0                               0           late_decision, extracted, development runs
 ===============================================  ==========================================  ==========  =====================================
 
 The rows that are missed are listed with their figures in ``signoff/pending``.

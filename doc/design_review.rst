@@ -355,7 +355,8 @@ and the third release built them.
      - rst_n stays low for at least 1 us after the supply is valid, stated in the controller's port
        table and the datasheet, and one run ramps the supply and calibrates at that minimum.
      - ``make reset-after-bias`` at ss_hot: supply ramped in 10 ns, rst_n released 1 us later, two
-       slices froze codes 7 and 5 as with the bias settled first (development run, extracted slices).
+       slices froze codes 7 and 5 as with the bias settled first (development run before the
+       thermometer bank, extracted slices; not rerun with the bank flip-flops that the bench now has).
        The rule is in the README's port table and the datasheet.
    * - 14
      - The SNDR model leaves out the input feedthrough into the taps. One slice understates it, since all
