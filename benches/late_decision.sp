@@ -186,13 +186,105 @@ rt31 t31_src t31 {tap == 31 ? 1e12 : rdrive}
 rs31 decision t31 {tap == 31 ? 1 : 1e12}
 ct31 t31 vss 10f
 
-xbank
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ clk_reg
-+ tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
-+ tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31
-+ vdd vss bank
+* The slice's own bank flip-flop is the only one simulated. The other banked outputs are held as
+* their inputs are, and the 30 bank flip-flops left out load clk_reg with their clock pins' charge.
+xflop_whole decision clk_reg_flop banked vdd vss dff
+vflop_whole clk_reg clk_reg_flop 0
+cflop_whole clk_reg vss {cflops*30/35}
+cw_banked banked vss {(tap == 8 || tap == 16 || tap == 24) ? 10f : 4f}
+vtb1 tb1_src 0 {vdd*(1 < tap)}
+rtb1 tb1_src tb1 {tap == 1 ? 1e12 : 1}
+rq1 banked tb1 {tap == 1 ? 1 : 1e12}
+vtb2 tb2_src 0 {vdd*(2 < tap)}
+rtb2 tb2_src tb2 {tap == 2 ? 1e12 : 1}
+rq2 banked tb2 {tap == 2 ? 1 : 1e12}
+vtb3 tb3_src 0 {vdd*(3 < tap)}
+rtb3 tb3_src tb3 {tap == 3 ? 1e12 : 1}
+rq3 banked tb3 {tap == 3 ? 1 : 1e12}
+vtb4 tb4_src 0 {vdd*(4 < tap)}
+rtb4 tb4_src tb4 {tap == 4 ? 1e12 : 1}
+rq4 banked tb4 {tap == 4 ? 1 : 1e12}
+vtb5 tb5_src 0 {vdd*(5 < tap)}
+rtb5 tb5_src tb5 {tap == 5 ? 1e12 : 1}
+rq5 banked tb5 {tap == 5 ? 1 : 1e12}
+vtb6 tb6_src 0 {vdd*(6 < tap)}
+rtb6 tb6_src tb6 {tap == 6 ? 1e12 : 1}
+rq6 banked tb6 {tap == 6 ? 1 : 1e12}
+vtb7 tb7_src 0 {vdd*(7 < tap)}
+rtb7 tb7_src tb7 {tap == 7 ? 1e12 : 1}
+rq7 banked tb7 {tap == 7 ? 1 : 1e12}
+vtb8 tb8_src 0 {vdd*(8 < tap)}
+rtb8 tb8_src tb8 {tap == 8 ? 1e12 : 1}
+rq8 banked tb8 {tap == 8 ? 1 : 1e12}
+vtb9 tb9_src 0 {vdd*(9 < tap)}
+rtb9 tb9_src tb9 {tap == 9 ? 1e12 : 1}
+rq9 banked tb9 {tap == 9 ? 1 : 1e12}
+vtb10 tb10_src 0 {vdd*(10 < tap)}
+rtb10 tb10_src tb10 {tap == 10 ? 1e12 : 1}
+rq10 banked tb10 {tap == 10 ? 1 : 1e12}
+vtb11 tb11_src 0 {vdd*(11 < tap)}
+rtb11 tb11_src tb11 {tap == 11 ? 1e12 : 1}
+rq11 banked tb11 {tap == 11 ? 1 : 1e12}
+vtb12 tb12_src 0 {vdd*(12 < tap)}
+rtb12 tb12_src tb12 {tap == 12 ? 1e12 : 1}
+rq12 banked tb12 {tap == 12 ? 1 : 1e12}
+vtb13 tb13_src 0 {vdd*(13 < tap)}
+rtb13 tb13_src tb13 {tap == 13 ? 1e12 : 1}
+rq13 banked tb13 {tap == 13 ? 1 : 1e12}
+vtb14 tb14_src 0 {vdd*(14 < tap)}
+rtb14 tb14_src tb14 {tap == 14 ? 1e12 : 1}
+rq14 banked tb14 {tap == 14 ? 1 : 1e12}
+vtb15 tb15_src 0 {vdd*(15 < tap)}
+rtb15 tb15_src tb15 {tap == 15 ? 1e12 : 1}
+rq15 banked tb15 {tap == 15 ? 1 : 1e12}
+vtb16 tb16_src 0 {vdd*(16 < tap)}
+rtb16 tb16_src tb16 {tap == 16 ? 1e12 : 1}
+rq16 banked tb16 {tap == 16 ? 1 : 1e12}
+vtb17 tb17_src 0 {vdd*(17 < tap)}
+rtb17 tb17_src tb17 {tap == 17 ? 1e12 : 1}
+rq17 banked tb17 {tap == 17 ? 1 : 1e12}
+vtb18 tb18_src 0 {vdd*(18 < tap)}
+rtb18 tb18_src tb18 {tap == 18 ? 1e12 : 1}
+rq18 banked tb18 {tap == 18 ? 1 : 1e12}
+vtb19 tb19_src 0 {vdd*(19 < tap)}
+rtb19 tb19_src tb19 {tap == 19 ? 1e12 : 1}
+rq19 banked tb19 {tap == 19 ? 1 : 1e12}
+vtb20 tb20_src 0 {vdd*(20 < tap)}
+rtb20 tb20_src tb20 {tap == 20 ? 1e12 : 1}
+rq20 banked tb20 {tap == 20 ? 1 : 1e12}
+vtb21 tb21_src 0 {vdd*(21 < tap)}
+rtb21 tb21_src tb21 {tap == 21 ? 1e12 : 1}
+rq21 banked tb21 {tap == 21 ? 1 : 1e12}
+vtb22 tb22_src 0 {vdd*(22 < tap)}
+rtb22 tb22_src tb22 {tap == 22 ? 1e12 : 1}
+rq22 banked tb22 {tap == 22 ? 1 : 1e12}
+vtb23 tb23_src 0 {vdd*(23 < tap)}
+rtb23 tb23_src tb23 {tap == 23 ? 1e12 : 1}
+rq23 banked tb23 {tap == 23 ? 1 : 1e12}
+vtb24 tb24_src 0 {vdd*(24 < tap)}
+rtb24 tb24_src tb24 {tap == 24 ? 1e12 : 1}
+rq24 banked tb24 {tap == 24 ? 1 : 1e12}
+vtb25 tb25_src 0 {vdd*(25 < tap)}
+rtb25 tb25_src tb25 {tap == 25 ? 1e12 : 1}
+rq25 banked tb25 {tap == 25 ? 1 : 1e12}
+vtb26 tb26_src 0 {vdd*(26 < tap)}
+rtb26 tb26_src tb26 {tap == 26 ? 1e12 : 1}
+rq26 banked tb26 {tap == 26 ? 1 : 1e12}
+vtb27 tb27_src 0 {vdd*(27 < tap)}
+rtb27 tb27_src tb27 {tap == 27 ? 1e12 : 1}
+rq27 banked tb27 {tap == 27 ? 1 : 1e12}
+vtb28 tb28_src 0 {vdd*(28 < tap)}
+rtb28 tb28_src tb28 {tap == 28 ? 1e12 : 1}
+rq28 banked tb28 {tap == 28 ? 1 : 1e12}
+vtb29 tb29_src 0 {vdd*(29 < tap)}
+rtb29 tb29_src tb29 {tap == 29 ? 1e12 : 1}
+rq29 banked tb29 {tap == 29 ? 1 : 1e12}
+vtb30 tb30_src 0 {vdd*(30 < tap)}
+rtb30 tb30_src tb30 {tap == 30 ? 1e12 : 1}
+rq30 banked tb30 {tap == 30 ? 1 : 1e12}
+vtb31 tb31_src 0 {vdd*(31 < tap)}
+rtb31 tb31_src tb31 {tap == 31 ? 1e12 : 1}
+rq31 banked tb31 {tap == 31 ? 1 : 1e12}
 xencoder
 + tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16
 + tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31

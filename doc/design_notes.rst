@@ -486,3 +486,15 @@ runs side by side on this machine), and a whole adc_run at tt took 4,849 s of ng
 2,786 s in the CI run of 00c5a4e, with three other simulations sharing the machine. The feedthrough row
 now takes its figure from the model bench, which runs the same deck whole, and encoder_codes runs at
 reltol 1e-3 (3.1 min at ss_cold with the same figures, against 6.4 min), to win some of it back.
+
+Thresholds moved up at ss_hot with the bank and the cut clock buffer
+--------------------------------------------------------------------
+In the CI run of 9328125 the calibrated converter at ss_hot put its thresholds 4.15 mV above their
+taps on average, against 3.26 mV before the thermometer bank and the clock-buffer cut, and four slices
+(1, 2, 30 and 31) missed their taps by 6.76 to 7.38 mV against the 6.23 mV that trim_errors allows (one
+slice before). At tt nothing moved (+1.35 mV on average, 0 slices, development run). The bank does not
+touch the slices' inputs, while the cut slowed the spine's rising edge from 54 to 95 ps at ss_cold
+(103 ps at ss_hot, where the old buffer was not run), which changes how the 31 StrongARMs kick the 200 ohm bus during conversion but not the
+calibration, where each input sits on its own tap. That is the likely cause, and it has not been
+measured. The remedy belongs with the calibration that sees the conversion's kick (design review, fault
+32), or a spine edge nearer the old one at a cost in clock power, checked by adc_run at ss_hot.

@@ -107,6 +107,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Bus bandwidth | 386, 398, 373 and 385 MHz (missed at each) | 530 MHz | slice_delay (project row), extracted slice |
 | Tap feedthrough at the clock edges | 2.30, 2.35, 2.53 and 2.15 mV (missed at each) | 2 mV | feedthrough (project row), extracted slice |
 | Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average, from the 31 slices' kickback on the 200 ohm bus (cal_match) | 0 slices | adc_run (project row), CI runs of 2bd5e82 and 00c5a4e (same figures) |
+| Thresholds off their taps after calibration, with the bank and the cut clock buffer | 0 slices at tt (development run), 4 at ss_hot (6.76 to 7.38 mV, +4.15 mV on average, CI run of 9328125); worse than before at ss_hot (design notes) | 0 slices | adc_run (project row), extracted slices |
 | Reset 1 us after a supply ramp, ss_hot | the two slices froze codes 7 and 5, as with the bias settled first | equal codes | make reset-after-bias (development run before the bank, extracted slices; not rerun since the bench put a bank flip-flop behind each slice) |
 | Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml |
 | Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b; keep rule of the search inverted caught by cal_bench (248 failures, development run); one ladder segment at half width, aimed at dnl | | signoff faults |
@@ -189,30 +190,35 @@ window around the expected value, falling back to the whole span when the window
 a sample from 52 to 33 transients at the same resolution.
 
 CPU of one core for each bench and corner. adc_run, the model and model_vs_slices print their own
-CPU, and their figures are from the run of `.ci/run` on a clean clone of commit 00c5a4e. The others are
-from the runs of 2bd5e82 and b67b87b, whose benches they share. Since the lock takes codes_ramp from
-adc_run, adc_ramp runs at tt only.
+CPU. The figures before the thermometer bank are from the run of `.ci/run` on a clean clone of commit
+00c5a4e and the runs of 2bd5e82 and b67b87b. The bank adds 682 transistors to a converter of about
+1,500, and the first 24 ns of the tt ramp took 256 s with it against 175 s without (design notes, "The
+bank's cost in the converter benches"). Since the lock takes codes_ramp from adc_run, adc_ramp runs at
+tt only.
 
 | Bench | CPU a run | Runs |
 |---|---|---|
-| adc_ramp | 18 to 24 min | 2 (tt at 500 and 750 MS/s) |
-| adc_sine | 27 min | 1 |
-| adc_run | 46, 43, 39 and 48 min at tt, ss_cold, ss_hot and ff_cold, trtol 7 (more than 97 min in the CI run of 3b5a1d2, where ngspice ran it at trtol 1) | 4 |
-| slice_trim | 36 to 60 s a sample, median 44 s (82 to 145 s in the CI run of 3b5a1d2, before the sources were altered in place) | 128 |
-| model | 11.4 to 12.2 min of its workers' CPU, of which the slice_delay and feedthrough transients take about 10 | 4, and 4 for its planted fault |
+| adc_ramp | 18 to 24 min before the bank, 39 min at tt with it (development run on a loaded machine) | 2 (tt at 500 and 750 MS/s) |
+| adc_sine | 27 min before the bank | 1 |
+| adc_run | 46, 43, 39 and 48 min before the bank; with it 81 min at tt (development run, loaded machine) and 68 min at ss_hot (CI run of 9328125) | 4 |
+| slice_trim | 36 to 60 s a sample, median 44 s | 128 |
+| model | 11.4 to 12.2 min of its workers' CPU, of which the slice_delay and feedthrough transients take about 10; the feedthrough row takes its figure from this run | 4, and 4 for its planted fault |
 | model_vs_slices | 11.0 to 12.3 min of its workers' CPU | 4 |
-| slice_delay, feedthrough | 6 to 9 min each | 4 each |
-| cal_flow | 6.3 min on two cores | 1 |
+| slice_delay | 6 to 9 min | 4 |
+| late_decision | about 20 min with the whole bank in its last runs (development runs); these runs now carry the slice's own bank flip-flop only | 4 |
+| encoder_codes | 3.1 min at ss_cold (development run) | 4 |
+| cal_flow | about 5 min on two cores | 1 |
 | cal_rtl | 2 s | 1, and 1 for its planted fault |
-| encoder_codes, slice_hysteresis, latch_tau, bias_start | 2 min or less | 4 each |
+| slice_hysteresis, latch_tau, bias_start | 2 min or less | 4 each |
 
 adc_run's cost came from ngspice itself: in a deck with an XSPICE device it sets trtol to 1 unless
 `xtrtol` is set, and at 25 whole runs stopped on a time step error (design notes, "CI over its time
-limit with the calibrated converter"). A run of `.ci/run` on a clean clone of commit
-00c5a4e with an empty HOME took 5,454 s on this machine's 8 cores, with two development runs of the
-cal_match bench and one of adc_run sharing the machine for most of it: SIGNOFF OPEN for the converter
-(18 of 25 rows met, every open row in signoff/pending, 3 of 3 faults caught) and SIGNOFF PASS for the
-drawn slice. The run of 2bd5e82, with three more ramps and a lighter model, took 5,258 s. CI is still
-about three times the 30 minutes that the specification aims at, because the four calibrated
-converter runs alone take 39 to 48 minutes of one core each and start together with the rest. A
-machine with fewer cores takes longer: the benches above add up to about 590 minutes of one core.
+limit with the calibrated converter"). Before the bank, a run of `.ci/run` on a clean clone of commit
+00c5a4e with an empty HOME took 5,454 s on this machine's 8 cores, with development runs sharing the
+machine. The run of `.ci/run` on a clean clone of 9328125, the first with the bank, had not ended when
+this text was written: at 83 minutes three of the four calibrated converter runs were still going and
+the late-decision and fault runs had not started, so it comes near CI's 120-minute limit and misses the
+100 minutes that this project keeps to (``ci_wall_time`` in signoff/pending). Its late-decision runs
+still simulated the whole bank; they now carry the slice's own flip-flop only. CI is more than three
+times the 30 minutes that the specification aims at, because the four calibrated converter runs alone
+take over an hour of one core each.
