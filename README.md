@@ -205,7 +205,7 @@ tt only.
 | model | 11.4 to 12.2 min of its workers' CPU, of which the slice_delay and feedthrough transients take about 10; the feedthrough row takes its figure from this run | 4, and 4 for its planted fault |
 | model_vs_slices | 11.0 to 12.3 min of its workers' CPU | 4 |
 | slice_delay | 6 to 9 min | 4 |
-| late_decision | about 20 min with the whole bank in its last runs (development runs); these runs now carry the slice's own bank flip-flop only | 4 |
+| late_decision | about 20 min with the whole bank in its last runs (development runs), and about the same with the slice's own bank flip-flop only, since the 85 search runs take most of it | 4 |
 | encoder_codes | 3.1 min at ss_cold (development run) | 4 |
 | cal_flow | about 5 min on two cores | 1 |
 | cal_rtl | 2 s | 1, and 1 for its planted fault |
@@ -216,9 +216,9 @@ adc_run's cost came from ngspice itself: in a deck with an XSPICE device it sets
 limit with the calibrated converter"). Before the bank, a run of `.ci/run` on a clean clone of commit
 00c5a4e with an empty HOME took 5,454 s on this machine's 8 cores, with development runs sharing the
 machine. The run of `.ci/run` on a clean clone of 9328125, the first with the bank, had not ended when
-this text was written: at 83 minutes three of the four calibrated converter runs were still going and
-the late-decision and fault runs had not started, so it comes near CI's 120-minute limit and misses the
-100 minutes that this project keeps to (``ci_wall_time`` in signoff/pending). Its late-decision runs
+this text was written: at 106 minutes the calibrated converter runs at tt and ss_cold were still
+going and the late-decision runs had just started, so it passes CI's 120-minute limit on this machine
+(``ci_wall_time`` in signoff/pending). Its late-decision runs
 still simulated the whole bank; they now carry the slice's own flip-flop only. CI is more than three
 times the 30 minutes that the specification aims at, because the four calibrated converter runs alone
 take over an hour of one core each.
