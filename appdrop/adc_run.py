@@ -256,7 +256,9 @@ DECK = """* adc_run: reset, calibration by the controller through d_cosim, then 
 rsrc vsrc vin 200
 
 * the converter settings of adc_ramp.sp; trtol is set below, since ngspice overrides the option here
-.options klu reltol=1e-3
+* At ss_cold the operating point failed on a singular matrix at a slice's output into the bank (gmin
+* and source stepping both gave up). A 1 Tohm shunt on every node, 1 pA at 1 V, lets it converge.
+.options klu reltol=1e-3 rshunt=1e12
 .tran 20p {end} 0 100p
 
 .control

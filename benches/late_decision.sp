@@ -14,6 +14,7 @@ late_decision: decisions close to a threshold through the bank, the encoder and 
 .csparam edge0={edge0}
 .csparam settle={settle}
 .csparam change={change}
+.csparam tap={tap}
 .csparam vhalf={vdd/2}
 .csparam supply={vdd}
 .csparam vrefl={vrefl}
@@ -352,7 +353,7 @@ if $measured
 end
 
 let halvings = 17
-let cases = 5*halvings
+let cases = halvings
 let wrong = 1 - $measured
 let unjudged = 1 - $measured
 let bank_misses = 0
@@ -374,7 +375,10 @@ let late_low = vector(cases)*0
 let late_high = vector(cases)*0
 let case = 0
 
-foreach tap 4 8 16 20 24
+* one tap a run, set by the row (taps 4, 8, 16, 20 and 24)
+let tap_run = tap
+set taps = "$&tap_run"
+foreach tap $taps
   let k = $tap
   let vtap = vrefl + (vrefh - vrefl)*k/32
   set vtap = "$&vtap"

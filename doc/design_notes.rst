@@ -487,6 +487,31 @@ runs side by side on this machine), and a whole adc_run at tt took 4,849 s of ng
 now takes its figure from the model bench, which runs the same deck whole, and encoder_codes runs at
 reltol 1e-3 (3.1 min at ss_cold with the same figures, against 6.4 min), to win some of it back.
 
+CI past its limit with the bank
+-------------------------------
+The first CI run with the bank (clean clone of 9328125) did not finish in 120 minutes. Its spec stage
+took 6,578 s, the planted faults had not run, and adc_run at ss_cold stopped at once. That run failed
+its operating point: gmin stepping reported a singular matrix at a slice's output into the bank, and
+source stepping gave up too. A shunt of 1 Tohm on every node (``rshunt=1e12``, 1 pA at 1 V) lets it
+converge, and adc_run now sets it.
+
+The late-decision runs were the other part. Signoff starts the locked rows' runs first, so the four
+late_decision runs, each with five taps one after another (85 search transients), began after about
+100 minutes and ran about half an hour each. The wrong_codes row now runs the deck once for each tap
+(``at = {tap = [4, 8, 16, 20, 24]}``), twenty runs of about 3.4 minutes at ss_cold (tap 24,
+development run) that fill the cores as they come free. The slice_delay bench is no longer run by CI.
+The model bench already ran its deck for the aperture and bus terms, and now runs its bus sweep too,
+so delay_spread and bus_bandwidth take that run's figures (9.45 ps and 386.5 MHz at tt in a
+development run, against 9.4 ps and 386 MHz from the bench at 250 MHz).
+
+We also tried an 11-transistor true single-phase clock flip-flop in the bank to cut the converter's
+cost. Over the first 40 ns of adc_run at ss_cold (runs side by side on this machine) the current bank
+took 8,664 Newton iterations and 426 s, the single-phase bank 9,100 iterations and 425 s, and the
+converter with no bank at all 8,863 iterations and 369 s. The bank costs about 15 % of a converter
+run, and the smaller flip-flop wins none of it back, so it was not kept. The first 40 ns of the tt adc_ramp deck took
+283 s in one run and 414 s in another with less load on the machine, so the CPU figures in this
+project vary by half again from run to run, and iteration counts are the better measure.
+
 Thresholds moved up at ss_hot with the bank and the cut clock buffer
 --------------------------------------------------------------------
 In the CI run of 9328125 the calibrated converter at ss_hot put its thresholds 4.15 mV above their

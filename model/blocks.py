@@ -263,8 +263,9 @@ def job_latch(corner, folder):
 
 
 def job_delay(corner, folder, frequency):
-    delays, loss, loss_ac = slice_delays(corner, folder, frequency)
-    return {"delays": delays.tolist(), "bus_loss_db": loss, "bus_loss_ac_db": loss_ac}
+    delays, loss, loss_ac, bandwidth, load = slice_delays(corner, folder, frequency)
+    return {"delays": delays.tolist(), "bus_loss_db": loss, "bus_loss_ac_db": loss_ac,
+            "bus_bandwidth_mhz": bandwidth, "bus_load_pf": load}
 
 
 def job_feedthrough(corner, folder):
@@ -385,14 +386,6 @@ def edited(text, old, new, name):
     return text.replace(old, new, 1)
 
 
-def without_lines(text, first, last, name):
-    """text less the lines from the one that starts with first to the one that starts with last."""
-    match = re.search(rf"(?ms)^{re.escape(first)}.*?^{re.escape(last)}[^\n]*\n", text)
-    if not match:
-        raise BlockError(f"benches/{name} has changed: no lines from '{first}' to '{last}'")
-    return text[:match.start()] + text[match.end():]
-
-
 def tap_figures(found, pattern, run):
     """The 31 figures printed as pattern.format(k) for k = 1 to 31 in a run's log."""
     try:
@@ -440,8 +433,8 @@ echo bus_loss_db = $&bus_loss_db
 def slice_delays(corner, folder, frequency):
     """Delay from the bus to each preamp output at its own crossing, and the bus loss, from benches/slice_delay.sp.
 
-    The bench's deck runs with its bus bandwidth sweep and first operating point left out, and with its
-    sine at the model's input frequency. We take the delays from its transient rather than from an AC
+    The bench's deck runs with its first operating point left out and its sine at the model's input
+    frequency, and its bus bandwidth sweep gives the bus_bandwidth row its figure. We take the delays from its transient rather than from an AC
     run at a held bus level, because the model needs the time at which each slice's preamp sees a
     full-scale near-Nyquist input cross that slice's own tap, which the transient measures at every tap
     in large signal, while the AC gives a small-signal phase at a few levels. The run gives the bus loss
@@ -455,14 +448,17 @@ def slice_delays(corner, folder, frequency):
         raise BlockError(f"slice_delay run gave a delay of {np.abs(delays).max() * 1e12:.0f} ps")
     try:
         loss, loss_ac = found["bus_loss_db"], found["bus_loss_ac_db"]
+        bandwidth, load = found["bus_bandwidth_mhz"], found["bus_load_pf"]
     except KeyError as error:
         raise BlockError(f"slice_delay run printed no {error}") from error
-    return delays, checked_loss(loss, "slice_delay"), checked_loss(loss_ac, "slice_delay")
+    if not 0 < bandwidth < 1e5 or not 0 < load < 100:
+        raise BlockError(f"slice_delay run gave a bus of {bandwidth} MHz and {load} pF")
+    return delays, checked_loss(loss, "slice_delay"), checked_loss(loss_ac, "slice_delay"), bandwidth, load
 
 
 def delay_deck(corner, frequency):
     name = "slice_delay.sp"
-    control = without_lines(bench_control(name), "* bus bandwidth at taps", "print bus_bandwidth_mhz", name)
+    control = bench_control(name)
     # The ladder ends are the sources' own values, which spares the bench's first operating point.
     control = edited(control, "op\nsetplot const\nlet low = op1.v(lowsrc)\nlet high = op1.v(highsrc)\n",
                      "setplot const\nlet low = @vlow[dc]\nlet high = @vhigh[dc]\n", name)

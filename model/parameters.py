@@ -33,6 +33,9 @@ class Parameters:
     # printed beside bus_loss_db as checks: the AC at the same frequency, and the clocked feedthrough run at 240 MHz
     bus_loss_ac_db: float = 0.0
     bus_loss_clocked_db: float = 0.0
+    # the slice_delay bench's bus sweep, printed for the bus_bandwidth row
+    bus_bandwidth_mhz: float = 0.0
+    bus_load_pf: float = 0.0
 
     def trim_thresholds(self):
         """Thresholds against the tap at every code for each of the 31 taps, interpolated between the end taps."""
@@ -72,6 +75,8 @@ class Parameters:
             "bus_loss_db": self.bus_loss_db,
             "bus_loss_ac_db": self.bus_loss_ac_db,
             "bus_loss_clocked_db": self.bus_loss_clocked_db,
+            "bus_bandwidth_mhz": self.bus_bandwidth_mhz,
+            "bus_load_pf": self.bus_load_pf,
         }
 
     def even_taps(self):
@@ -132,6 +137,8 @@ def simulate(corner, offset_seeds=OFFSET_SEEDS, with_converter_blocks=True):
         parameters.delays = np.array(named["delay"][0]["delays"])
         parameters.bus_loss_db = named["delay"][0]["bus_loss_db"]
         parameters.bus_loss_ac_db = named["delay"][0]["bus_loss_ac_db"]
+        parameters.bus_bandwidth_mhz = named["delay"][0]["bus_bandwidth_mhz"]
+        parameters.bus_load_pf = named["delay"][0]["bus_load_pf"]
         parameters.feedthrough = np.array(named["feedthrough"][0]["feedthrough"])
         parameters.bus_loss_clocked_db = named["feedthrough"][0]["bus_loss_db"]
     return parameters

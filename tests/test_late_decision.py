@@ -19,8 +19,8 @@ BANK_LAG_PS = 250
 OUTPUT_PS = 7
 
 
-def run(folder, halvings=17, replace=(), **params):
-    """The bench's figures on the stand-in cells, with stand-in params overridden."""
+def run(folder, halvings=17, replace=(), tap=8, **params):
+    """The bench's figures for one tap on the stand-in cells, with stand-in params overridden."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     lines = DECK.read_text().splitlines()[1:]
@@ -30,7 +30,7 @@ def run(folder, halvings=17, replace=(), **params):
     for old, new in replace:
         assert body.count(old) == 1, old
         body = body.replace(old, new)
-    overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
+    overrides = "".join(f".param {name}={value}\n" for name, value in (params | {"tap": tap}).items())
     deck = ("late decision on stand-ins\n.param vdd=1.2 vrefl=0.65 vrefh=1.05\n" + STAND_INS.read_text()
             + (ROOT / "cells" / "bank.spice").read_text() + body + "\n" + overrides + ".end\n")
     (folder / "run.sp").write_text(deck)
@@ -40,14 +40,14 @@ def run(folder, halvings=17, replace=(), **params):
     return figures
 
 
-@pytest.mark.parametrize("threshold", [1.234, -2.5])
-def test_known_answers(tmp_path, threshold):
-    found = run(tmp_path, standin_threshold=f"{threshold}m")
-    for tap in TAPS:
-        assert found[f"threshold_after_low_mv_tap{tap}"] == pytest.approx(threshold, abs=1e-3)
-        assert found[f"threshold_after_high_mv_tap{tap}"] == pytest.approx(threshold, abs=1e-3)
+@pytest.mark.parametrize("threshold, tap", [(1.234, 4), (-2.5, 24)])
+def test_known_answers(tmp_path, threshold, tap):
+    found = run(tmp_path, standin_threshold=f"{threshold}m", tap=tap)
+    assert found[f"threshold_after_low_mv_tap{tap}"] == pytest.approx(threshold, abs=1e-3)
+    assert found[f"threshold_after_high_mv_tap{tap}"] == pytest.approx(threshold, abs=1e-3)
+    assert not any(f"_tap{other}" in name for name in found for other in TAPS if other != tap)
     assert found["wrong_codes"] == 0 and found["unjudged"] == 0 and found["bank_misses"] == 0
-    assert found["search_trials"] == 170 and found["whole_trials"] == 10
+    assert found["search_trials"] == 34 and found["whole_trials"] == 2
     assert found["slice_clock_delay_ps"] == pytest.approx(SLICE_CLOCK_PS, abs=5)
     assert found["bank_lag_min_ps"] == pytest.approx(BANK_LAG_PS, abs=5)
     assert found["bank_lag_max_ps"] == pytest.approx(BANK_LAG_PS, abs=5)
@@ -60,41 +60,42 @@ def test_known_answers(tmp_path, threshold):
     assert found["bank_clk_to_q_ps"] == pytest.approx(300 + OUTPUT_PS, abs=20)
 
 
-@pytest.mark.parametrize("slow_tap, fast_tap", [(4, 24), (24, 4)])
-def test_latest_and_earliest_decision_in_either_order(tmp_path, slow_tap, fast_tap):
-    delay = f"{{tap == {slow_tap} ? 1.1n : (tap == {fast_tap} ? 500p : 800p)}}"
+@pytest.mark.parametrize("slow, fast", [("1.1n", "500p"), ("500p", "1.1n")])
+def test_latest_and_earliest_decision_in_either_order(tmp_path, slow, fast):
+    # The search's offsets after a low decision run 0, 20, 10 and 5 mV, so both delays come up.
+    delay = f"{{lowcoarse + lowfine > 7m ? {slow} : {fast}}}"
     found = run(tmp_path, halvings=4, standin_decision_delay=delay)
     assert found["t_latest_ps"] == pytest.approx(1100 + OUTPUT_PS, abs=20)
     assert found["t_earliest_ps"] == pytest.approx(500 + OUTPUT_PS, abs=20)
     assert found["wrong_codes"] == 0
 
 
-@pytest.mark.parametrize("slow_tap", [4, 24])
-def test_bank_clock_to_output_in_either_order(tmp_path, slow_tap):
-    found = run(tmp_path, halvings=3, standin_clk_to_q=f"{{tap == {slow_tap} ? 600p : 300p}}")
-    assert found["bank_clk_to_q_ps"] == pytest.approx(600 + OUTPUT_PS, abs=20)
-    assert found["bank_clk_to_q_min_ps"] == pytest.approx(300 + OUTPUT_PS, abs=20)
+@pytest.mark.parametrize("tap, clk_to_q", [(4, 600), (24, 300)])
+def test_bank_clock_to_output_of_the_run_tap(tmp_path, tap, clk_to_q):
+    found = run(tmp_path, halvings=3, tap=tap, standin_clk_to_q="{tap == 4 ? 600p : 300p}")
+    assert found["bank_clk_to_q_ps"] == pytest.approx(clk_to_q + OUTPUT_PS, abs=20)
+    assert found["bank_clk_to_q_min_ps"] == pytest.approx(clk_to_q + OUTPUT_PS, abs=20)
 
 
 @pytest.mark.parametrize("shift", [2, -2])
 def test_code_two_away_is_wrong_at_every_read(tmp_path, shift):
-    assert run(tmp_path, halvings=2, standin_code_shift=shift)["wrong_codes"] == 4 * len(TAPS)
+    assert run(tmp_path, halvings=2, standin_code_shift=shift)["wrong_codes"] == 4
 
 
 def test_code_one_up_is_wrong_where_it_leaves_previous_and_new(tmp_path):
     # Codes read k, k + 1, k + 1, k for the kick low, the trial that went high, the kick high and the
     # trial that went low: the first is not the kick's and the next two are outside k - 1 and k.
-    assert run(tmp_path, halvings=2, standin_code_shift=1)["wrong_codes"] == 3 * len(TAPS)
+    assert run(tmp_path, halvings=2, standin_code_shift=1)["wrong_codes"] == 3
 
 
 def test_undecided_bit_is_wrong(tmp_path):
     found = run(tmp_path, halvings=2, standin_stuck=1)
-    assert found["wrong_codes"] == 4 * len(TAPS)
+    assert found["wrong_codes"] == 4
 
 
 def test_run_that_stops_short_counts_in_full(tmp_path):
     found = run(tmp_path, halvings=2, replace=[("tran 10p $stop 0 50p", "tran 10p 7n 0 50p")])
-    runs = 3 * len(TAPS)
+    runs = 3
     assert found["wrong_codes"] == 4 * runs
     assert found["unjudged"] == 2 * runs
 
@@ -102,7 +103,7 @@ def test_run_that_stops_short_counts_in_full(tmp_path):
 def test_kick_that_sets_nothing_counts_in_full(tmp_path):
     # 80 mV is out of the kick's reach from any offset of the search, so no kick high decides high.
     found = run(tmp_path, halvings=2, standin_threshold="80m")
-    runs = 3 * len(TAPS)
+    runs = 3
     assert found["wrong_codes"] == 4 * runs
     assert found["unjudged"] == 2 * runs
 

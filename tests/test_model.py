@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.blocks import (DELAY_BUS_LOSS, TAPS, BlockError, Corner, delay_deck, edited, feedthrough_deck, run_deck,
-                          tap_figures, values, without_lines)
+                          tap_figures, values)
 from model.calibration import cal_thresholds, search
 from model.converter import TERMS, dynamic_figures, encode, ladder_draw, metastable_band
 from model.metrics import dnl_inl, sndr_db
@@ -180,14 +180,13 @@ def test_deck_edits_fail_on_a_changed_bench():
         edited("let fin = 240e6\n", "let fin = 250e6\n", "let fin = 2e8\n", "slice_delay.sp")
     with pytest.raises(BlockError):
         edited("tran 1\ntran 1\n", "tran 1\n", "tran 2\n", "slice_delay.sp")
-    with pytest.raises(BlockError):
-        without_lines("op\nprint x\n", "* bus bandwidth", "print bus_bandwidth_mhz", "slice_delay.sp")
 
 
 def test_decks_take_the_benches_transients():
     corner = Corner(Path("run"), Path("run/header.spice"), Path("run/cells.spice"), 1.2, 27, "tt", 0.65, 1.05)
     delay = delay_deck(corner, 249.88e6)
-    assert "let fin = 2.4988e+08" in delay and "bus_bandwidth" not in delay and "ac dec" not in delay
+    assert "let fin = 2.4988e+08" in delay and "print bus_bandwidth_mhz bus_load_pf" in delay
+    assert delay.index("ac dec") < delay.index("tran 2p") and "\nop\n" not in delay
     assert delay.count("tran 2p 10.2n") == 1 and "save v(src) v(vin)" in delay
     assert delay.index("tran 2p") < delay.index("bus_loss_db =") < delay.index(".endc")
     feedthrough = feedthrough_deck(corner)

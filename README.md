@@ -103,8 +103,8 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Hysteresis, both end taps | 0.23, 0.66 (missed), 0.20 and 0.16 mV at tt, ss_cold, ss_hot and ff_cold | 0.5 mV | slice_hysteresis (project row), extracted slice |
 | Latch time constant | 39.8, 95.0 (missed), 73.6 (missed) and 24.2 ps | 40 ps | latch_tau (project row), extracted slice |
 | Clock to t at 1 mV | 694, 1176, 1101 and 489 ps (missed at each) | 450 ps | latch_tau (project row), extracted slice |
-| Delay spread over the taps at 250 MHz | 9.4, 13.7 (missed), 13.7 (missed) and 6.9 ps | 10 ps | slice_delay (project row), extracted slice |
-| Bus bandwidth | 386, 398, 373 and 385 MHz (missed at each) | 530 MHz | slice_delay (project row), extracted slice |
+| Delay spread over the taps | 9.4, 13.7 (missed), 13.7 (missed) and 6.9 ps | 10 ps | slice_delay bench at 250 MHz, extracted slice, run of 3b40c79; the project row delay_spread now takes the model bench's run of the same deck at 249.9 MHz (9.45 ps at tt, development run) |
+| Bus bandwidth | 386, 398, 373 and 385 MHz (missed at each) | 530 MHz | slice_delay bench, extracted slice, run of 3b40c79; the project row bus_bandwidth now takes the model bench's run of the same deck (386.5 MHz at tt, development run) |
 | Tap feedthrough at the clock edges | 2.30, 2.35, 2.53 and 2.15 mV (missed at each) | 2 mV | feedthrough (project row), extracted slice |
 | Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average, from the 31 slices' kickback on the 200 ohm bus (cal_match) | 0 slices | adc_run (project row), CI runs of 2bd5e82 and 00c5a4e (same figures) |
 | Thresholds off their taps after calibration, with the bank and the cut clock buffer | 0 slices at tt (development run), 4 at ss_hot (6.76 to 7.38 mV, +4.15 mV on average, CI run of 9328125); worse than before at ss_hot (design notes) | 0 slices | adc_run (project row), extracted slices |
@@ -202,10 +202,9 @@ tt only.
 | adc_sine | 27 min before the bank | 1 |
 | adc_run | 46, 43, 39 and 48 min before the bank; with it 81 min at tt (development run, loaded machine) and 68 min at ss_hot (CI run of 9328125) | 4 |
 | slice_trim | 36 to 60 s a sample, median 44 s | 128 |
-| model | 11.4 to 12.2 min of its workers' CPU, of which the slice_delay and feedthrough transients take about 10; the feedthrough row takes its figure from this run | 4, and 4 for its planted fault |
+| model | 11.4 to 12.2 min of its workers' CPU before it ran the bus sweep, of which the slice_delay and feedthrough transients take about 10; 21.8 min at tt with the sweep on a loaded machine (development run). The feedthrough, delay_spread and bus_bandwidth rows take their figures from this run | 4, and 4 for its planted fault |
 | model_vs_slices | 11.0 to 12.3 min of its workers' CPU | 4 |
-| slice_delay | 6 to 9 min | 4 |
-| late_decision | about 20 min with the whole bank in its last runs (development runs), and about the same with the slice's own bank flip-flop only, since the 85 search runs take most of it | 4 |
+| late_decision | 3.4 min for one tap at ss_cold (development run); the row runs the deck once for each of its five taps | 20 |
 | encoder_codes | 3.1 min at ss_cold (development run) | 4 |
 | cal_flow | about 5 min on two cores | 1 |
 | cal_rtl | 2 s | 1, and 1 for its planted fault |
