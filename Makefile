@@ -1,5 +1,6 @@
 SIGNOFF_CONFIG := signoff/appdrop.toml
 CORNER ?= tt
+TAPS ?= 4,8,16,20,24
 JOBS ?= 8
 
 .PHONY: all sizing review settings crossings test ramp sine slices bias cal flow run late power clock model agreement reset-after-bias nyquist cal-match plots signoff layout clean
@@ -50,7 +51,7 @@ run: $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) adc_run --corner $(CORNER)
 
 late: $(GDS)
-	signoff sim $(SIGNOFF_CONFIG) late_decision --corner $(CORNER)
+	signoff sim $(SIGNOFF_CONFIG) late_decision --corner $(CORNER) --at tap=$(TAPS)
 
 # power by block at tt, and the clock buffer with its loads at CORNER
 power: $(GDS)

@@ -107,14 +107,14 @@ Codes in order, slow sine, trims 1000            0 errors at tt                 
 Codes in order after calibration                 0 / 0 / 0 / 0 errors, 32 codes              0           adc_run, extracted, CI run of 00c5a4e
 Calibration cycles                               61 / 61 / 61 / 61                           64          adc_run, extracted, CI run of 00c5a4e
 Thresholds off their taps after calibration      0 / 0 / 1 / 2 slices (missed)               0 slices    adc_run, extracted, CI run of 00c5a4e
-  with the bank, tt and ss_hot                   0 / - / 4 / - slices (missed)               0 slices    adc_run, extracted, dev. run and CI 9328125
+  with the bank and the cut clock buffer        0 / 2 / 4 / 2 slices (missed)               0 slices    adc_run, extracted, CI-like f1d4abf
 Residual offset after the search                 2.16 / 1.36 / 2.02 / 2.02 mV                3 mV        slice_trim, extracted, CI run of 3b5a1d2
 Offset sigma before the search                   3.14 / 3.04 / 3.16 / 3.14 mV                printed     slice_trim, extracted, CI run of 3b5a1d2
 DNL after calibration                            0.36 / 0.29 / 0.35 / 0.37 LSB               0.6 LSB     model, CI run of 3b5a1d2
 INL after calibration                            0.34 / 0.28 / 0.35 / 0.34 LSB               0.5 LSB     model, CI run of 3b5a1d2
 SNDR, 249.9 MHz sine                             29.16 / 28.88 / 28.34 / 29.48 dB            28 dB       model, CI run of 00c5a4e
 Model against calibrated slices                  0.038 / 0.038 / 0.053 / 0.023 LSB           0.25 LSB    model_vs_slices, extracted, CI 2bd5e82
-Power, 500 MS/s                                  11.13 mW at tt                              12 mW (tt)  adc_ramp, extracted, development run
+Power, 500 MS/s                                  11.17 mW at tt                              12 mW (tt)  adc_ramp, extracted, CI-like f1d4abf
 Bias settling after the supply ramp              551 / 771 / 879 / 335 ns                    1000 ns     bias_start, schematic
 Comparator noise, input-referred (estimate)      0.32 / 0.32 / 0.38 / 0.29 mV rms            none        .noise in the model bench, CI 2bd5e82
 Latch time constant                              39.8 / 95.0 / 73.6 / 24.2 ps                40 ps       latch_tau, extracted, CI of 8e968bb
@@ -193,8 +193,9 @@ their taps on the ramp").
 Power
 -----
 
-The converter draws 11.13 mW at tt and 500 MS/s from the supply and both ladder ends together, with
-the thermometer bank in and the cut clock buffer (adc_ramp at tt, extracted slice, development run).
+The converter draws 11.17 mW at tt and 500 MS/s from the supply and both ladder ends together, with
+the thermometer bank in and the cut clock buffer (adc_ramp at tt, extracted slice, run of ``.ci/run``
+on a clean clone of f1d4abf).
 Before the bank and the cut it drew 11.73 mW at tt, and 9.01, 9.85 and 14.26 mW at ss_cold, ss_hot and
 ff_cold (adc_ramp, CI run of commit 3b5a1d2). The lock states power at tt only, so the other corners
 were not run again. The controller's power was not simulated.
@@ -202,7 +203,7 @@ were not run again. The controller's power was not simulated.
 The breakdown below comes from ``make power`` (``appdrop/power_breakdown.py``), which runs a copy of
 the top whose blocks each draw through their own 0 V source over a 32-cycle ramp at tt with trims at
 1000 (development run, extracted slice). The two runs average different ramps (32 and 128 cycles),
-and their totals differ by 0.12 mW.
+and their totals differ by 0.08 mW.
 
 =====================================  ======
 Block                                  mW

@@ -512,14 +512,33 @@ run, and the smaller flip-flop wins none of it back, so it was not kept. The fir
 283 s in one run and 414 s in another with less load on the machine, so the CPU figures in this
 project vary by half again from run to run, and iteration counts are the better measure.
 
-Thresholds moved up at ss_hot with the bank and the cut clock buffer
---------------------------------------------------------------------
-In the CI run of 9328125 the calibrated converter at ss_hot put its thresholds 4.15 mV above their
-taps on average, against 3.26 mV before the thermometer bank and the clock-buffer cut, and four slices
-(1, 2, 30 and 31) missed their taps by 6.76 to 7.38 mV against the 6.23 mV that trim_errors allows (one
-slice before). At tt nothing moved (+1.35 mV on average, 0 slices, development run). The bank does not
-touch the slices' inputs, while the cut slowed the spine's rising edge from 54 to 95 ps at ss_cold
-(103 ps at ss_hot, where the old buffer was not run), which changes how the 31 StrongARMs kick the 200 ohm bus during conversion but not the
-calibration, where each input sits on its own tap. That is the likely cause, and it has not been
-measured. The remedy belongs with the calibration that sees the conversion's kick (design review, fault
-32), or a spine edge nearer the old one at a cost in clock power, checked by adc_run at ss_hot.
+These changes did not bring CI under its limit. The run of ``.ci/run`` on a clean clone of f1d4abf
+(two development runs sharing the machine) was stopped after 145 minutes with its spec stage still
+going. Its adc_run runs took 72 to 92 minutes of ngspice CPU and 86 to 117 minutes of wall time, and the
+model took 27 to 30 minutes of its workers' CPU against 12 alone, so with eight or more simulations on
+the eight cores every run took two to two and a half times its CPU alone. The calibrated converter runs
+alone are longer than the 100 minutes that CI may take. Fewer extracted devices in the slice (the drawn
+slice has 126 transistors against 57 in its schematic, from dummies and split fingers) would cut every
+converter run, and the model and model_vs_slices each run two simulations as one signoff job, so the
+machine holds more simulations than cores. Neither has been changed yet.
+
+Thresholds moved up at the slow corners with the cut clock buffer
+------------------------------------------------------------------
+With the bank and the cut clock buffer the calibrated converter put its thresholds higher above their
+taps at the slow corners (run of ``.ci/run`` on a clean clone of f1d4abf). On average they sat 1.36,
+3.25, 4.15 and 2.23 mV above their taps at tt, ss_cold, ss_hot and ff_cold, against 1.37, 2.27, 3.26
+and 2.28 mV before the bank (CI runs of 2bd5e82 and 00c5a4e), and trim_errors rose from 0, 0, 1 and 2
+slices to 0, 2, 4 and 2. The bank does not touch the slices' inputs, but the cut slowed the spine's
+edges: at ss_hot it rises in 103 ps against 60 ps and falls in 119 ps against 56 ps (clock_buffer
+bench, development runs). The spine's edges change how the 31 StrongARMs kick the 200 ohm bus during
+conversion and not during calibration, where each input sits on its own tap.
+
+An adc_run at ss_hot with the bank and the first clock buffer's spine stages (register branch as cut,
+development run) put the thresholds 3.32 mV above their taps on average, with one slice (slice 2,
+6.54 mV) over the limit, as before the bank. So the cut spine stages cause the shift. We then resized
+the spine for a fast rising edge alone (last pmos 240 um, third stage skewed to pull its gate down),
+which rose in 57 ps at ss_cold and 62 ps at ss_hot and fell in 88 and 96 ps, for 1.56 mW at tt against
+1.23 mW (clock_buffer bench). adc_run at ss_hot with it gave four slices again and 4.13 mV on average
+(development run), so the rising edge is not the cause, and that sizing was not kept. The precharge
+edge, and with it the time that the bus has to recover from the precharge kick before the next sample,
+is the next candidate. It has not been run.

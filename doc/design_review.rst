@@ -532,7 +532,8 @@ to the input network and the comparator noise and stay open in ``signoff/pending
      - The clock buffer's taper and last stage cut from 713 to 239 um of gate, a breakdown bench
        (``make power``), and the breakdown in the datasheet.
      - adc_ramp at tt with the bank (development run, extracted slice): 11.13 mW, 0 code errors. The
-       clock buffer with its spine takes 1.18 mW. The 10.8 mW aim is missed (``power_aim``).
+       clock buffer with its spine takes 1.18 mW. The 10.8 mW aim is missed (``power_aim``). The cut
+       spine moved the calibrated thresholds at the slow corners (design notes).
    * - 35
      - The pending rows excused clock_to_t by the ramps, and the crossings table predates the
        hysteresis repair.

@@ -85,21 +85,21 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Codes in order, slow sine over 160 cycles, tt | 0 errors, 32 codes | 0 | adc_sine, extracted slice, CI run of 3b5a1d2 |
 | Codes in order at ss_cold, ss_hot and ff_cold, trims 1000 | 0 errors, 32 codes at each | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 (CI now takes the row at every corner from adc_run, after calibration) |
 | Codes in order at 750 MS/s, tt (stretch) | 0 errors | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
-| Power at 500 MS/s, supply and ladder, tt | 11.13 mW with the bank and the cut clock buffer (11.73 mW before both, CI run of 3b5a1d2); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, extracted slice, development run |
+| Power at 500 MS/s, supply and ladder, tt | 11.17 mW with the bank and the cut clock buffer (11.73 mW before both, CI run of 3b5a1d2); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, extracted slice, run of `.ci/run` on a clean clone of f1d4abf |
 | Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values); one slice alone on its tap; in the converter the thresholds sit 1.37 to 3.26 mV above their taps on average (adc_run, extracted slices, CI run of ea6859f; trim_errors) | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
 | Residual offset at most 2 mV (stretch) | 2.16 mV worst, missed (1.99 mV in the CI run of 8e968bb) | 2 mV | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Offset sigma before trim | 3.14, 3.04, 3.16 and 3.14 mV over both taps | printed | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Bias settled within 5 % after the supply ramp | 551, 771, 879 and 335 ns at tt, ss_cold, ss_hot and ff_cold | 1000 ns | bias_start, schematic bias with the converter's vbias load |
-| Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI runs of 2bd5e82 and 00c5a4e |
-| Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI runs of 2bd5e82 and 00c5a4e |
+| Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI runs of 2bd5e82 and 00c5a4e, and with the bank the run of `.ci/run` on a clean clone of f1d4abf |
+| Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI runs of 2bd5e82 and 00c5a4e, and with the bank the run of f1d4abf |
 | Controller bench, reset test | 0 failures, 0 unknown outputs, every code 0 to 15 frozen | 0 | cal_rtl (RTL, Icarus) |
 | Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.10 ns, hold slack 0.09 ns, 0 routing violations, with the banked t's input delay at 0 to 0.8 ns | at least 0, 0 | cal_flow (OpenROAD flow, development run) |
 | DNL and INL after calibration | 0.36 and 0.34 LSB at tt, 0.29 and 0.28 at ss_cold, 0.35 and 0.35 at ss_hot, 0.37 and 0.34 at ff_cold | 0.6 and 0.5 LSB | model, CI runs of 3b5a1d2, 2bd5e82 and 00c5a4e (same figures) |
 | SNDR, 249.9 MHz sine at 500 MS/s | 29.16, 28.88, 28.34 and 29.48 dB (27.81 dB at ss_hot before its aperture and feedthrough terms came from the transient benches) | 28 dB | model, CI run of 00c5a4e |
 | Transistor converter against the model, 246.9 MHz sine, 81 samples, tt | 32 codes differ, each by one code, against 10.1 expected from the model's noise and metastability | printed | make nyquist (adc_run's converter and controller, extracted slices, seed 7) and model.compare, development run |
 | Model's levels against calibrated slices | 0.038, 0.038, 0.053 and 0.023 LSB at tt, ss_cold, ss_hot and ff_cold | 0.25 LSB | model_vs_slices, extracted slice, CI runs of 2bd5e82 and 00c5a4e |
-| Bank, encoder and register, every code up and down, t changing 0.4 ns before the bank's edge | 0 errors at ss_cold, clock to the last register input 1.05 ns | 0 | encoder_codes (project row), development run |
-| Late decisions through the bank, encoder and register, taps 4, 8, 16, 20 and 24 | 0 wrong codes at every corner | 0 | late_decision (project row wrong_codes), extracted slice, development runs |
+| Bank, encoder and register, every code up and down, t changing 0.4 ns before the bank's edge | 0 errors at every corner, clock to the last register input 0.66, 1.05, 1.05 and 0.45 ns (the last time step at which a bit was still wrong) | 0 | encoder_codes (project row), run of `.ci/run` on a clean clone of f1d4abf |
+| Late decisions through the bank, encoder and register, taps 4, 8, 16, 20 and 24 | 0 wrong codes at every corner and tap | 0 | late_decision (project row wrong_codes), extracted slice, development runs; tt's five taps also in the f1d4abf run |
 | Hysteresis, both end taps | 0.23, 0.66 (missed), 0.20 and 0.16 mV at tt, ss_cold, ss_hot and ff_cold | 0.5 mV | slice_hysteresis (project row), extracted slice |
 | Latch time constant | 39.8, 95.0 (missed), 73.6 (missed) and 24.2 ps | 40 ps | latch_tau (project row), extracted slice |
 | Clock to t at 1 mV | 694, 1176, 1101 and 489 ps (missed at each) | 450 ps | latch_tau (project row), extracted slice |
@@ -107,7 +107,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Bus bandwidth | 386, 398, 373 and 385 MHz (missed at each) | 530 MHz | slice_delay bench, extracted slice, run of 3b40c79; the project row bus_bandwidth now takes the model bench's run of the same deck (386.5 MHz at tt, development run) |
 | Tap feedthrough at the clock edges | 2.30, 2.35, 2.53 and 2.15 mV (missed at each) | 2 mV | feedthrough (project row), extracted slice |
 | Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average, from the 31 slices' kickback on the 200 ohm bus (cal_match) | 0 slices | adc_run (project row), CI runs of 2bd5e82 and 00c5a4e (same figures) |
-| Thresholds off their taps after calibration, with the bank and the cut clock buffer | 0 slices at tt (development run), 4 at ss_hot (6.76 to 7.38 mV, +4.15 mV on average, CI run of 9328125); worse than before at ss_hot (design notes) | 0 slices | adc_run (project row), extracted slices |
+| Thresholds off their taps after calibration, with the bank and the cut clock buffer | 0, 2, 4 and 2 slices (6.73 mV worst at ss_cold, 7.38 mV at ss_hot, 6.40 mV at ff_cold), thresholds 1.36, 3.25, 4.15 and 2.23 mV above their taps on average; worse than before at ss_cold and ss_hot. adc_run at ss_hot with the first buffer's spine stages gave 1 slice and +3.32 mV, so the cut spine causes it; a spine resized for its rising edge alone still gave 4 slices (development runs, design notes) | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of f1d4abf |
 | Reset 1 us after a supply ramp, ss_hot | the two slices froze codes 7 and 5, as with the bias settled first | equal codes | make reset-after-bias (development run before the bank, extracted slices; not rerun since the bench put a bank flip-flop behind each slice) |
 | Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml |
 | Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b; keep rule of the search inverted caught by cal_bench (248 failures, development run); one ladder segment at half width, aimed at dnl | | signoff faults |
@@ -136,7 +136,7 @@ Run the tests:
 
 Other targets: `make sine`, `make slices` (offset search, 16 mismatch samples at both end taps),
 `make run` (reset, calibration by the controller through d_cosim, then the ramp), `make late` (one
-slice's decisions close to its threshold through the bank, encoder and register), `make power` (power by
+slice's decisions close to its threshold through the bank, encoder and register, at the taps in TAPS), `make power` (power by
 block at tt), `make clock` (the clock buffer with its loads), `make cal` (the
 controller's Icarus bench), `make flow` (the controller through the OpenROAD flow), `make model` and
 `make agreement` (the error and noise model and its agreement with calibrated slices),
@@ -189,23 +189,24 @@ the default trtol. slice_trim bisects the second threshold of each pair, and the
 window around the expected value, falling back to the whole span when the window misses. That took
 a sample from 52 to 33 transients at the same resolution.
 
-CPU of one core for each bench and corner. adc_run, the model and model_vs_slices print their own
-CPU. The figures before the thermometer bank are from the run of `.ci/run` on a clean clone of commit
-00c5a4e and the runs of 2bd5e82 and b67b87b. The bank adds 682 transistors to a converter of about
-1,500, and the first 24 ns of the tt ramp took 256 s with it against 175 s without (design notes, "The
-bank's cost in the converter benches"). Since the lock takes codes_ramp from adc_run, adc_ramp runs at
-tt only.
+CPU of one core for each bench and corner, and the wall time of each run in the run of `.ci/run` on a
+clean clone of f1d4abf (the first with the bank that ran every corner, started 09:07 with two
+development runs sharing the machine). adc_run, the model and model_vs_slices print their own CPU.
+The figures before the thermometer bank are from the run of `.ci/run` on a clean clone of commit
+00c5a4e and the runs of 2bd5e82 and b67b87b. The bank costs about 15 % of a converter run (design
+notes, "CI past its limit with the bank"). Since the lock takes codes_ramp from adc_run, adc_ramp runs
+at tt only.
 
 | Bench | CPU a run | Runs |
 |---|---|---|
-| adc_ramp | 18 to 24 min before the bank, 39 min at tt with it (development run on a loaded machine) | 2 (tt at 500 and 750 MS/s) |
-| adc_sine | 27 min before the bank | 1 |
-| adc_run | 46, 43, 39 and 48 min before the bank; with it 81 min at tt (development run, loaded machine) and 68 min at ss_hot (CI run of 9328125) | 4 |
-| slice_trim | 36 to 60 s a sample, median 44 s | 128 |
-| model | 11.4 to 12.2 min of its workers' CPU before it ran the bus sweep, of which the slice_delay and feedthrough transients take about 10; 21.8 min at tt with the sweep on a loaded machine (development run). The feedthrough, delay_spread and bus_bandwidth rows take their figures from this run | 4, and 4 for its planted fault |
-| model_vs_slices | 11.0 to 12.3 min of its workers' CPU | 4 |
+| adc_ramp | 18 to 24 min before the bank; with it 54 min of wall time at tt, and more than 59 min at 750 MS/s (f1d4abf) | 2 (tt at 500 and 750 MS/s) |
+| adc_sine | 27 min before the bank; 62 min of wall time with it (f1d4abf) | 1 |
+| adc_run | 46, 43, 39 and 48 min before the bank; with it 92, 81, 72 and 91 min of ngspice CPU at tt, ss_cold, ss_hot and ff_cold, 86 to 117 min of wall time (f1d4abf) | 4 |
+| slice_trim | 36 to 60 s a sample alone, median 44 s; the 128 samples ended 86 min into the f1d4abf run | 128 |
+| model | 11.4 to 12.2 min of its workers' CPU alone before it ran the bus sweep; 27 to 30 min with it in the f1d4abf run. The feedthrough, delay_spread and bus_bandwidth rows take their figures from this run | 4, and 4 for its planted fault |
+| model_vs_slices | 11.0 to 12.3 min of its workers' CPU alone; 37.6 min at tt in the f1d4abf run | 4 |
 | late_decision | 3.4 min for one tap at ss_cold (development run); the row runs the deck once for each of its five taps | 20 |
-| encoder_codes | 3.1 min at ss_cold (development run) | 4 |
+| encoder_codes | 3.1 min at ss_cold (development run); the four runs took 8 minutes of wall time side by side (f1d4abf) | 4 |
 | cal_flow | about 5 min on two cores | 1 |
 | cal_rtl | 2 s | 1, and 1 for its planted fault |
 | slice_hysteresis, latch_tau, bias_start | 2 min or less | 4 each |
@@ -214,10 +215,11 @@ adc_run's cost came from ngspice itself: in a deck with an XSPICE device it sets
 `xtrtol` is set, and at 25 whole runs stopped on a time step error (design notes, "CI over its time
 limit with the calibrated converter"). Before the bank, a run of `.ci/run` on a clean clone of commit
 00c5a4e with an empty HOME took 5,454 s on this machine's 8 cores, with development runs sharing the
-machine. The run of `.ci/run` on a clean clone of 9328125, the first with the bank, had not ended when
-this text was written: at 106 minutes the calibrated converter runs at tt and ss_cold were still
-going and the late-decision runs had just started, so it passes CI's 120-minute limit on this machine
-(``ci_wall_time`` in signoff/pending). Its late-decision runs
-still simulated the whole bank; they now carry the slice's own flip-flop only. CI is more than three
-times the 30 minutes that the specification aims at, because the four calibrated converter runs alone
-take over an hour of one core each.
+machine. With the bank CI runs well past its 120-minute limit on this machine (``ci_wall_time`` in
+signoff/pending). The run of `.ci/run` on a clean clone of f1d4abf was stopped after 145 minutes
+with its spec stage still going. Its four adc_run runs had ended 86 to 117 minutes in, adc_ramp at
+750 MS/s was still running after 59 minutes, the late-decision runs had begun 124 minutes in (tt
+done, 0 wrong codes), and the planted faults had not started. The four calibrated converter runs set the time: each
+took 72 to 92 minutes of one core in that run, and every run took two to two and a half times its CPU
+alone while eight or more simulations shared the machine, so CI is about four times the 30 minutes that
+the specification aims at.
