@@ -376,345 +376,340 @@ let late_high = vector(cases)*0
 let case = 0
 
 * one tap a run, set by the row (taps 4, 8, 16, 20 and 24)
-let tap_run = tap
-set taps = "$&tap_run"
-foreach tap $taps
-  let k = $tap
-  let vtap = vrefl + (vrefh - vrefl)*k/32
-  set vtap = "$&vtap"
-  alterparam tap = $tap
-  alterparam vtap = $vtap
-  let low_after_low = -0.04
-  let high_after_low = 0.04
-  let low_after_high = -0.04
-  let high_after_high = 0.04
-  let latest_after_low = 0
-  let latest_after_high = 0
-  let first = case
-  let run = 0
+let k = tap
+set tap = "$&k"
+let vtap = vrefl + (vrefh - vrefl)*k/32
+set vtap = "$&vtap"
+alterparam vtap = $vtap
+let low_after_low = -0.04
+let high_after_low = 0.04
+let low_after_high = -0.04
+let high_after_high = 0.04
+let latest_after_low = 0
+let latest_after_high = 0
+let run = 0
 
-  * The halvings run the search fixture. A last run takes the two offsets whose decisions came latest
-  * at 2 uV or more from their thresholds through the whole bank, encoder and register. The whole
-  * fixture's thresholds differ from the search's by a fraction of a microvolt or more, so closer
-  * offsets may keep their previous decisions there.
-  while run le halvings
-    let whole = run eq halvings
-    if whole
-      let threshold_low = (low_after_low + high_after_low)/2
-      let threshold_high = (low_after_high + high_after_high)/2
-      let offset_low = high_after_low
-      let offset_high = low_after_high
-      let picked_low = 0
-      let picked_high = 0
-      let row = first
-      while row lt case
-        set row = "$&row"
-        if offsets_low[$row] - threshold_low ge 2u and late_low[$row] gt picked_low
-          let offset_low = offsets_low[$row]
-          let picked_low = late_low[$row]
-        end
-        if threshold_high - offsets_high[$row] ge 2u and late_high[$row] gt picked_high
-          let offset_high = offsets_high[$row]
-          let picked_high = late_high[$row]
-        end
-        let row = row + 1
+* The halvings run the search fixture. A last run takes the two offsets whose decisions came latest
+* at 2 uV or more from their thresholds through the whole bank, encoder and register. The whole
+* fixture's thresholds differ from the search's by a fraction of a microvolt or more, so closer
+* offsets may keep their previous decisions there.
+while run le halvings
+  let whole = run eq halvings
+  if whole
+    let threshold_low = (low_after_low + high_after_low)/2
+    let threshold_high = (low_after_high + high_after_high)/2
+    let offset_low = high_after_low
+    let offset_high = low_after_high
+    let picked_low = 0
+    let picked_high = 0
+    let row = 0
+    while row lt case
+      set row = "$&row"
+      if offsets_low[$row] - threshold_low ge 2u and late_low[$row] gt picked_low
+        let offset_low = offsets_low[$row]
+        let picked_low = late_low[$row]
       end
-      let stop = edge0 + 5*period + period/2 + 200p
-      alterparam whole = 1
-      save v(decision) v(slice_clk) v(clk_reg) v(tb$tap) v(b4) v(b3) v(b2) v(b1) v(b0)
-    else
-      let offset_low = (low_after_low + high_after_low)/2
-      let offset_high = (low_after_high + high_after_high)/2
-      let stop = edge0 + 4*period + period/2 + 200p
-      alterparam whole = 0
-      save v(decision) v(slice_clk) v(clk_reg) v(banked)
+      if threshold_high - offsets_high[$row] ge 2u and late_high[$row] gt picked_high
+        let offset_high = offsets_high[$row]
+        let picked_high = late_high[$row]
+      end
+      let row = row + 1
     end
-    set stop = "$&stop"
+    let stop = edge0 + 5*period + period/2 + 200p
+    alterparam whole = 1
+    save v(decision) v(slice_clk) v(clk_reg) v(tb$tap) v(b4) v(b3) v(b2) v(b1) v(b0)
+  else
+    let offset_low = (low_after_low + high_after_low)/2
+    let offset_high = (low_after_high + high_after_high)/2
+    let stop = edge0 + 4*period + period/2 + 200p
+    alterparam whole = 0
+    save v(decision) v(slice_clk) v(clk_reg) v(banked)
+  end
+  set stop = "$&stop"
 
-    * Offsets go to alterparam in two parts, since it keeps six digits of a value.
-    let coarse = floor(offset_low*1e5)/1e5
-    let fine = offset_low - coarse
-    set coarse = "$&coarse"
-    set fine = "$&fine"
-    alterparam lowcoarse = $coarse
-    alterparam lowfine = $fine
-    let coarse = floor(offset_high*1e5)/1e5
-    let fine = offset_high - coarse
-    set coarse = "$&coarse"
-    set fine = "$&fine"
-    alterparam highcoarse = $coarse
-    alterparam highfine = $fine
-    reset
-    tran 10p $stop 0 50p
+  * Offsets go to alterparam in two parts, since it keeps six digits of a value.
+  let coarse = floor(offset_low*1e5)/1e5
+  let fine = offset_low - coarse
+  set coarse = "$&coarse"
+  set fine = "$&fine"
+  alterparam lowcoarse = $coarse
+  alterparam lowfine = $fine
+  let coarse = floor(offset_high*1e5)/1e5
+  let fine = offset_high - coarse
+  set coarse = "$&coarse"
+  set fine = "$&fine"
+  alterparam highcoarse = $coarse
+  alterparam highfine = $fine
+  reset
+  tran 10p $stop 0 50p
 
-    let points = length(time)
-    let index = vector(points)
-    let steps = vector(points - 1)
-    let failed = time[points - 1] lt ($stop - 1p)
+  let points = length(time)
+  let index = vector(points)
+  let steps = vector(points - 1)
+  let failed = time[points - 1] lt ($stop - 1p)
 
-    * clock edges 0 to 4, the slice's falling ones up to 2
-    let slice_rise = vector(5)*0
-    let slice_fall = vector(5)*0
-    let bank_rise = vector(5)*0
-    let edge = 0
-    while edge le 4
-      set edge = "$&edge"
-      let start = edge0 + edge*period
-      let signal = v(slice_clk) - vhalf
-      let above = signal gt 0
-      let flips = abs(above[1,points-1] - above[0,points-2])
-      let last = vecmax(flips*(time[0,points-2] ge start)*(time[0,points-2] lt start + period/2)*steps)
-      if last gt 0
-        let slice_rise[$edge] = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last])
-      else
-        let failed = 1
-      end
-      let last = vecmax(flips*(time[0,points-2] ge start + period/2)*(time[0,points-2] lt start + period)*steps)
-      if last gt 0
-        let slice_fall[$edge] = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last])
-      else
-        let failed = failed + (edge le 2)
-      end
-      let signal = v(clk_reg) - vhalf
-      let above = signal gt 0
-      let flips = abs(above[1,points-1] - above[0,points-2])
-      let last = vecmax(flips*(time[0,points-2] ge start)*(time[0,points-2] lt start + period/2)*steps)
-      if last gt 0
-        let bank_rise[$edge] = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last])
-      else
-        let failed = 1
-      end
-      let edge = edge + 1
-    end
-
-    * precharge before the input leaves the first trial
-    let failed = failed + (slice_fall[1] gt edge0 + period + change)
-
-    * previous decisions set by the kicks
-    let sample = vecmax((time lt edge0 + period)*index)
-    let level_first = v(decision)[sample]
-    let sample = vecmax((time lt edge0 + 3*period)*index)
-    let level_third = v(decision)[sample]
-    let missed = (level_first gt vhalf) + (level_third lt vhalf)
-
-    * latest raw crossing after edges 1 and 3
-    let signal = v(decision) - vhalf
+  * clock edges 0 to 4, the slice's falling ones up to 2
+  let slice_rise = vector(5)*0
+  let slice_fall = vector(5)*0
+  let bank_rise = vector(5)*0
+  let edge = 0
+  while edge le 4
+    set edge = "$&edge"
+    let start = edge0 + edge*period
+    let signal = v(slice_clk) - vhalf
     let above = signal gt 0
     let flips = abs(above[1,points-1] - above[0,points-2])
-    let late = vector(5)*0
-    foreach edge 1 3
-      let start = slice_rise[$edge]
-      let last = vecmax(flips*(time[0,points-2] ge start)*(time[0,points-2] lt start + period)*steps)
-      if last gt 0
-        let late[$edge] = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last]) - start
-      end
-    end
-    let late_after_low = late[1]
-    let late_after_high = late[3]
-
-    * raw decision at each bank edge
-    let decided = vector(5)*0
-    foreach edge 1 2 3 4
-      let sample = vecmax((time lt bank_rise[$edge])*index)
-      let decided[$edge] = v(decision)[sample] gt vhalf
-    end
-    let decided_low = decided[2]
-    let decided_high = decided[4]
-
-    * banked output after its edge
-    if whole
-      let signal = v(tb$tap) - vhalf
+    let last = vecmax(flips*(time[0,points-2] ge start)*(time[0,points-2] lt start + period/2)*steps)
+    if last gt 0
+      let slice_rise[$edge] = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last])
     else
-      let signal = v(banked) - vhalf
+      let failed = 1
     end
+    let last = vecmax(flips*(time[0,points-2] ge start + period/2)*(time[0,points-2] lt start + period)*steps)
+    if last gt 0
+      let slice_fall[$edge] = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last])
+    else
+      let failed = failed + (edge le 2)
+    end
+    let signal = v(clk_reg) - vhalf
     let above = signal gt 0
     let flips = abs(above[1,points-1] - above[0,points-2])
-    let delay_latest = 0
-    let delay_least = 1
-    let edge = 1
-    while edge le 4
-      set edge = "$&edge"
-      let start = bank_rise[$edge]
-      let last = vecmax(flips*(time[0,points-2] ge start)*(time[0,points-2] lt start + period - 100p)*steps)
-      if last gt 0
-        let delay = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last]) - start
-        if delay gt delay_latest
-          let delay_latest = delay
-        end
-        if delay lt delay_least
-          let delay_least = delay
-        end
-      end
-      let edge = edge + 1
-    end
-    let lags = bank_rise[1,4] - slice_rise[1,4]
-    let lag_least = vecmin(lags)
-    let lag_most = vecmax(lags)
-    let slice_delay_found = slice_rise[1] - (edge0 + period)
-
-    * Codes registered at edges 2 to 5, or bits banked at edges 1 to 4, are read at mid-cycle: the kick
-    * low, the trial after it, the kick high and the trial after it. A bit within 10 % of neither rail
-    * is undecided.
-    let outside = 0
-    let disagree = 0
-    let read = 1
-    while read le 4
-      set read = "$&read"
-      let middle = edge0 + (read + whole)*period + period/2
-      let window = (time ge middle - 100p)*(time le middle + 100p)
-      let undecided = 1 - vecmax(window)
-      if whole
-        let value = 0
-        let bit = 0
-        while bit le 4
-          set bit = "$&bit"
-          let high = 1 - vecmax(window*(v(b$bit) lt 0.9*supply))
-          let low = 1 - vecmax(window*(v(b$bit) gt 0.1*supply))
-          let value = value + high*2^bit
-          let undecided = undecided + (1 - high)*(1 - low)
-          let bit = bit + 1
-        end
-        let expected = k - 1 + decided[$read]
-        let allowed = (value eq k - 1) + (value eq k)
-        if read eq 1
-          let allowed = value eq k - 1
-        end
-        if read eq 3
-          let allowed = value eq k
-        end
-      else
-        let value = 1 - vecmax(window*(v(banked) lt 0.9*supply))
-        let low = 1 - vecmax(window*(v(banked) gt 0.1*supply))
-        let undecided = undecided + (1 - value)*(1 - low)
-        let expected = decided[$read]
-        let allowed = 1
-        if read eq 1
-          let allowed = value eq 0
-        end
-        if read eq 3
-          let allowed = value eq 1
-        end
-      end
-      let outside = outside + (((undecided gt 0) + (allowed eq 0)) gt 0)
-      let disagree = disagree + ((undecided eq 0)*(value ne expected))
-      let read = read + 1
-    end
-
-    * A run that stopped short or lost a clock edge, or whose kicks set no previous decision, is no
-    * case, so it counts as wrong in full.
-    if (failed + missed) gt 0
-      let outside = 4
-    end
-    let judged = (failed + missed) eq 0
-    set outside = "$&outside"
-    set judged = "$&judged"
-    set disagree = "$&disagree"
-    set decided_low = "$&decided_low"
-    set decided_high = "$&decided_high"
-    set late_after_low = "$&late_after_low"
-    set late_after_high = "$&late_after_high"
-    set delay_latest = "$&delay_latest"
-    set delay_least = "$&delay_least"
-    set lag_least = "$&lag_least"
-    set lag_most = "$&lag_most"
-    set slice_delay_found = "$&slice_delay_found"
-    destroy all
-    delete all
-
-    let wrong = wrong + $outside
-    let unjudged = unjudged + 2*(1 - $judged)
-    let bank_misses = bank_misses + $disagree
-    let late_after_low = $late_after_low
-    let late_after_high = $late_after_high
-    if late_after_low gt 0 and late_after_low lt earliest
-      let earliest = late_after_low
-    end
-    if late_after_high gt 0 and late_after_high lt earliest
-      let earliest = late_after_high
-    end
-    let slice_delay = $slice_delay_found
-    if whole
-      let whole_trials = whole_trials + 2
-      if late_after_low gt latest_whole
-        let latest_whole = late_after_low
-      end
-      if late_after_high gt latest_whole
-        let latest_whole = late_after_high
-      end
-      if $delay_latest gt clk_to_q
-        let clk_to_q = $delay_latest
-      end
-      if $delay_least lt clk_to_q_least
-        let clk_to_q_least = $delay_least
-      end
-      if $lag_least lt lag_low
-        let lag_low = $lag_least
-      end
-      if $lag_most gt lag_high
-        let lag_high = $lag_most
-      end
-      let whole_low_ps = late_after_low*1e12
-      let whole_high_ps = late_after_high*1e12
-      let search_low_ps = picked_low*1e12
-      let search_high_ps = picked_high*1e12
-      let overdrive_low = (offset_low - threshold_low)*1e6
-      let overdrive_high = (threshold_high - offset_high)*1e6
-      echo "whole run tap $tap: after low $&overdrive_low uV toward high, t at $&whole_low_ps ps (search $&search_low_ps); after high $&overdrive_high uV toward low, t at $&whole_high_ps ps (search $&search_high_ps)"
+    let last = vecmax(flips*(time[0,points-2] ge start)*(time[0,points-2] lt start + period/2)*steps)
+    if last gt 0
+      let bank_rise[$edge] = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last])
     else
-      let search_trials = search_trials + 2
-      set case = "$&case"
-      let offsets_low[$case] = offset_low
-      let offsets_high[$case] = offset_high
-      let late_low[$case] = late_after_low
-      let late_high[$case] = late_after_high
-      if late_after_low gt latest_after_low
-        let latest_after_low = late_after_low
-      end
-      if late_after_high gt latest_after_high
-        let latest_after_high = late_after_high
-      end
-      if $delay_latest gt flop_clk_to_q
-        let flop_clk_to_q = $delay_latest
-      end
-      let search_lag = $lag_most
-      if $decided_low
-        let high_after_low = offset_low
-      else
-        let low_after_low = offset_low
-      end
-      if $decided_high
-        let high_after_high = offset_high
-      else
-        let low_after_high = offset_high
-      end
-      let case = case + 1
+      let failed = 1
     end
-    let run = run + 1
+    let edge = edge + 1
   end
 
-  * thresholds, and each trial's overdrive toward the new decision
-  let threshold_low = (low_after_low + high_after_low)/2
-  let threshold_high = (low_after_high + high_after_high)/2
-  let threshold_low_mv = threshold_low*1e3
-  let threshold_high_mv = threshold_high*1e3
-  echo "threshold_after_low_mv_tap$tap = $&threshold_low_mv"
-  echo "threshold_after_high_mv_tap$tap = $&threshold_high_mv"
-  let row = first
-  while row lt case
-    set row = "$&row"
-    let overdrive_low = (offsets_low[$row] - threshold_low)*1e6
-    let overdrive_high = (threshold_high - offsets_high[$row])*1e6
-    let t_low = late_low[$row]*1e12
-    let t_high = late_high[$row]*1e12
-    echo "search tap $tap: after low $&overdrive_low uV toward high, t at $&t_low ps; after high $&overdrive_high uV toward low, t at $&t_high ps"
-    let row = row + 1
+  * precharge before the input leaves the first trial
+  let failed = failed + (slice_fall[1] gt edge0 + period + change)
+
+  * previous decisions set by the kicks
+  let sample = vecmax((time lt edge0 + period)*index)
+  let level_first = v(decision)[sample]
+  let sample = vecmax((time lt edge0 + 3*period)*index)
+  let level_third = v(decision)[sample]
+  let missed = (level_first gt vhalf) + (level_third lt vhalf)
+
+  * latest raw crossing after edges 1 and 3
+  let signal = v(decision) - vhalf
+  let above = signal gt 0
+  let flips = abs(above[1,points-1] - above[0,points-2])
+  let late = vector(5)*0
+  foreach edge 1 3
+    let start = slice_rise[$edge]
+    let last = vecmax(flips*(time[0,points-2] ge start)*(time[0,points-2] lt start + period)*steps)
+    if last gt 0
+      let late[$edge] = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last]) - start
+    end
   end
-  if latest_after_low gt latest
-    let latest = latest_after_low
+  let late_after_low = late[1]
+  let late_after_high = late[3]
+
+  * raw decision at each bank edge
+  let decided = vector(5)*0
+  foreach edge 1 2 3 4
+    let sample = vecmax((time lt bank_rise[$edge])*index)
+    let decided[$edge] = v(decision)[sample] gt vhalf
   end
-  if latest_after_high gt latest
-    let latest = latest_after_high
+  let decided_low = decided[2]
+  let decided_high = decided[4]
+
+  * banked output after its edge
+  if whole
+    let signal = v(tb$tap) - vhalf
+  else
+    let signal = v(banked) - vhalf
   end
+  let above = signal gt 0
+  let flips = abs(above[1,points-1] - above[0,points-2])
+  let delay_latest = 0
+  let delay_least = 1
+  let edge = 1
+  while edge le 4
+    set edge = "$&edge"
+    let start = bank_rise[$edge]
+    let last = vecmax(flips*(time[0,points-2] ge start)*(time[0,points-2] lt start + period - 100p)*steps)
+    if last gt 0
+      let delay = time[last] - signal[last]*(time[last + 1] - time[last])/(signal[last + 1] - signal[last]) - start
+      if delay gt delay_latest
+        let delay_latest = delay
+      end
+      if delay lt delay_least
+        let delay_least = delay
+      end
+    end
+    let edge = edge + 1
+  end
+  let lags = bank_rise[1,4] - slice_rise[1,4]
+  let lag_least = vecmin(lags)
+  let lag_most = vecmax(lags)
+  let slice_delay_found = slice_rise[1] - (edge0 + period)
+
+  * Codes registered at edges 2 to 5, or bits banked at edges 1 to 4, are read at mid-cycle: the kick
+  * low, the trial after it, the kick high and the trial after it. A bit within 10 % of neither rail
+  * is undecided.
+  let outside = 0
+  let disagree = 0
+  let read = 1
+  while read le 4
+    set read = "$&read"
+    let middle = edge0 + (read + whole)*period + period/2
+    let window = (time ge middle - 100p)*(time le middle + 100p)
+    let undecided = 1 - vecmax(window)
+    if whole
+      let value = 0
+      let bit = 0
+      while bit le 4
+        set bit = "$&bit"
+        let high = 1 - vecmax(window*(v(b$bit) lt 0.9*supply))
+        let low = 1 - vecmax(window*(v(b$bit) gt 0.1*supply))
+        let value = value + high*2^bit
+        let undecided = undecided + (1 - high)*(1 - low)
+        let bit = bit + 1
+      end
+      let expected = k - 1 + decided[$read]
+      let allowed = (value eq k - 1) + (value eq k)
+      if read eq 1
+        let allowed = value eq k - 1
+      end
+      if read eq 3
+        let allowed = value eq k
+      end
+    else
+      let value = 1 - vecmax(window*(v(banked) lt 0.9*supply))
+      let low = 1 - vecmax(window*(v(banked) gt 0.1*supply))
+      let undecided = undecided + (1 - value)*(1 - low)
+      let expected = decided[$read]
+      let allowed = 1
+      if read eq 1
+        let allowed = value eq 0
+      end
+      if read eq 3
+        let allowed = value eq 1
+      end
+    end
+    let outside = outside + (((undecided gt 0) + (allowed eq 0)) gt 0)
+    let disagree = disagree + ((undecided eq 0)*(value ne expected))
+    let read = read + 1
+  end
+
+  * A run that stopped short or lost a clock edge, or whose kicks set no previous decision, is no
+  * case, so it counts as wrong in full.
+  if (failed + missed) gt 0
+    let outside = 4
+  end
+  let judged = (failed + missed) eq 0
+  set outside = "$&outside"
+  set judged = "$&judged"
+  set disagree = "$&disagree"
+  set decided_low = "$&decided_low"
+  set decided_high = "$&decided_high"
+  set late_after_low = "$&late_after_low"
+  set late_after_high = "$&late_after_high"
+  set delay_latest = "$&delay_latest"
+  set delay_least = "$&delay_least"
+  set lag_least = "$&lag_least"
+  set lag_most = "$&lag_most"
+  set slice_delay_found = "$&slice_delay_found"
+  destroy all
+  delete all
+
+  let wrong = wrong + $outside
+  let unjudged = unjudged + 2*(1 - $judged)
+  let bank_misses = bank_misses + $disagree
+  let late_after_low = $late_after_low
+  let late_after_high = $late_after_high
+  if late_after_low gt 0 and late_after_low lt earliest
+    let earliest = late_after_low
+  end
+  if late_after_high gt 0 and late_after_high lt earliest
+    let earliest = late_after_high
+  end
+  let slice_delay = $slice_delay_found
+  if whole
+    let whole_trials = whole_trials + 2
+    if late_after_low gt latest_whole
+      let latest_whole = late_after_low
+    end
+    if late_after_high gt latest_whole
+      let latest_whole = late_after_high
+    end
+    if $delay_latest gt clk_to_q
+      let clk_to_q = $delay_latest
+    end
+    if $delay_least lt clk_to_q_least
+      let clk_to_q_least = $delay_least
+    end
+    if $lag_least lt lag_low
+      let lag_low = $lag_least
+    end
+    if $lag_most gt lag_high
+      let lag_high = $lag_most
+    end
+    let whole_low_ps = late_after_low*1e12
+    let whole_high_ps = late_after_high*1e12
+    let search_low_ps = picked_low*1e12
+    let search_high_ps = picked_high*1e12
+    let overdrive_low = (offset_low - threshold_low)*1e6
+    let overdrive_high = (threshold_high - offset_high)*1e6
+    echo "whole run tap $tap: after low $&overdrive_low uV toward high, t at $&whole_low_ps ps (search $&search_low_ps); after high $&overdrive_high uV toward low, t at $&whole_high_ps ps (search $&search_high_ps)"
+  else
+    let search_trials = search_trials + 2
+    set case = "$&case"
+    let offsets_low[$case] = offset_low
+    let offsets_high[$case] = offset_high
+    let late_low[$case] = late_after_low
+    let late_high[$case] = late_after_high
+    if late_after_low gt latest_after_low
+      let latest_after_low = late_after_low
+    end
+    if late_after_high gt latest_after_high
+      let latest_after_high = late_after_high
+    end
+    if $delay_latest gt flop_clk_to_q
+      let flop_clk_to_q = $delay_latest
+    end
+    let search_lag = $lag_most
+    if $decided_low
+      let high_after_low = offset_low
+    else
+      let low_after_low = offset_low
+    end
+    if $decided_high
+      let high_after_high = offset_high
+    else
+      let low_after_high = offset_high
+    end
+    let case = case + 1
+  end
+  let run = run + 1
+end
+
+* thresholds, and each trial's overdrive toward the new decision
+let threshold_low = (low_after_low + high_after_low)/2
+let threshold_high = (low_after_high + high_after_high)/2
+let threshold_low_mv = threshold_low*1e3
+let threshold_high_mv = threshold_high*1e3
+echo "threshold_after_low_mv_tap$tap = $&threshold_low_mv"
+echo "threshold_after_high_mv_tap$tap = $&threshold_high_mv"
+let row = 0
+while row lt case
+  set row = "$&row"
+  let overdrive_low = (offsets_low[$row] - threshold_low)*1e6
+  let overdrive_high = (threshold_high - offsets_high[$row])*1e6
+  let t_low = late_low[$row]*1e12
+  let t_high = late_high[$row]*1e12
+  echo "search tap $tap: after low $&overdrive_low uV toward high, t at $&t_low ps; after high $&overdrive_high uV toward low, t at $&t_high ps"
+  let row = row + 1
+end
+if latest_after_low gt latest
+  let latest = latest_after_low
+end
+if latest_after_high gt latest
+  let latest = latest_after_high
 end
 
 if latest_whole gt latest

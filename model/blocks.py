@@ -434,10 +434,11 @@ def slice_delays(corner, folder, frequency):
     """Delay from the bus to each preamp output at its own crossing, and the bus loss, from benches/slice_delay.sp.
 
     The bench's deck runs with its first operating point left out and its sine at the model's input
-    frequency, and its bus bandwidth sweep gives the bus_bandwidth row its figure. We take the delays from its transient rather than from an AC
-    run at a held bus level, because the model needs the time at which each slice's preamp sees a
-    full-scale near-Nyquist input cross that slice's own tap, which the transient measures at every tap
-    in large signal, while the AC gives a small-signal phase at a few levels. The run gives the bus loss
+    frequency, and its bus bandwidth sweep gives the bus_bandwidth row its figure. We take the delays
+    from its transient rather than from an AC run at a held bus level, because the model needs the
+    time at which each slice's preamp sees a full-scale near-Nyquist input cross that slice's own tap,
+    which the transient measures at every tap in large signal, while the AC gives a small-signal phase
+    at a few levels. The run gives the bus loss
     at the model's input frequency twice, from the fundamentals of source and bus over the transient's
     last two periods (the model's figure) and from the AC run that sets the bench's amplitude. Both have
     the clock held low, and the bus swings 0.225 V against about 0.17 V for the model's input.
