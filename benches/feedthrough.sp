@@ -125,6 +125,8 @@ rsrc src vin 200
 
 * KLU, reltol 1e-3 and a 20 ps step limit gave 1.799 mV at tap 16 (this deck at tt, schematic,
 * 5 ohm ladder) against 1.801 mV with reltol 1e-4 and a 5 ps limit, in 4 minutes of CPU instead of 14
+* A 40 ps limit gave 2.307 mV at the worst tap against 2.304 mV at 20 ps (the model bench's deck at tt,
+* extracted slice, development runs), in 394 s of one core against 450 s.
 .options klu reltol=1e-3
 
 .control
@@ -136,7 +138,7 @@ let fin = 240e6
 let edges = 25
 let first = 8
 save v(src) v(vin) v(clk) v(supply) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(tap17) v(tap18) v(tap19) v(tap20) v(tap21) v(tap22) v(tap23) v(tap24) v(tap25) v(tap26) v(tap27) v(tap28) v(tap29) v(tap30) v(tap31)
-tran 5p 64n 0 20p
+tran 5p 64n 0 40p
 let half = v(supply)[0] / 2
 
 * reference: taps at the edges at 5, 7 and 9 ns, input at mid scale

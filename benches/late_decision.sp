@@ -352,7 +352,11 @@ if $measured
   alterparam change = $change
 end
 
-let halvings = 17
+* The search starts 4 mV either side of the tap and halves 14 times, to 0.49 uV. The thresholds lay
+* 0.27 to 0.90 mV above their taps at every corner and tap (development runs), and a threshold beyond
+* the first bracket fails the run below.
+let halvings = 14
+let bracket = 0.004
 let cases = halvings
 let wrong = 1 - $measured
 let unjudged = 1 - $measured
@@ -381,10 +385,10 @@ set tap = "$&k"
 let vtap = vrefl + (vrefh - vrefl)*k/32
 set vtap = "$&vtap"
 alterparam vtap = $vtap
-let low_after_low = -0.04
-let high_after_low = 0.04
-let low_after_high = -0.04
-let high_after_high = 0.04
+let low_after_low = -bracket
+let high_after_low = bracket
+let low_after_high = -bracket
+let high_after_high = bracket
 let latest_after_low = 0
 let latest_after_high = 0
 let run = 0
@@ -686,6 +690,15 @@ while run le halvings
     let case = case + 1
   end
   let run = run + 1
+end
+
+* An end of the first bracket that never moved means a threshold outside it, or one within the last
+* halving of its edge: the search then never came near the threshold, and the tap counts as a failed run.
+let beyond = (low_after_low le -bracket) + (high_after_low ge bracket) + (low_after_high le -bracket) + (high_after_high ge bracket)
+if beyond gt 0
+  echo "late_decision: a threshold of tap $tap lies beyond 4 mV of the tap"
+  let wrong = wrong + 4
+  let unjudged = unjudged + 2
 end
 
 * thresholds, and each trial's overdrive toward the new decision

@@ -122,6 +122,11 @@ ct31 t31 vss 5f
 vsrc src 0 dc {mid} ac 1 sin({mid} 0 1g)
 rsrc src vin 200
 
+* Operating points go straight to gmin stepping (noopiter): the bus sweep took 1,546 iterations
+* against 1,807 without it, with the same bandwidths (model bench's deck at tt, extracted slice,
+* development runs).
+.options noopiter
+
 .control
 set num_threads=1
 op
@@ -167,9 +172,11 @@ ac lin 1 $&fin $&fin
 let amplitude = (high - low + 4 * lsb) / 2 / mag(v(vin))
 alter @vsrc[sin] = [ $&mid $&amplitude $&fin ]
 
-* two periods after 2 ns of settling
+* two periods after 2 ns of settling. A 20 ps step limit gave 185.10 and 9.451 ps of mean delay and
+* spread against 184.97 and 9.450 ps at 5 ps (model bench's deck at tt, extracted slice, development
+* runs), in 258 s of one core against 410 s.
 save v(vin) v(tap1) v(xslice1.outp) v(xslice1.outn) v(tap2) v(xslice2.outp) v(xslice2.outn) v(tap3) v(xslice3.outp) v(xslice3.outn) v(tap4) v(xslice4.outp) v(xslice4.outn) v(tap5) v(xslice5.outp) v(xslice5.outn) v(tap6) v(xslice6.outp) v(xslice6.outn) v(tap7) v(xslice7.outp) v(xslice7.outn) v(tap8) v(xslice8.outp) v(xslice8.outn) v(tap9) v(xslice9.outp) v(xslice9.outn) v(tap10) v(xslice10.outp) v(xslice10.outn) v(tap11) v(xslice11.outp) v(xslice11.outn) v(tap12) v(xslice12.outp) v(xslice12.outn) v(tap13) v(xslice13.outp) v(xslice13.outn) v(tap14) v(xslice14.outp) v(xslice14.outn) v(tap15) v(xslice15.outp) v(xslice15.outn) v(tap16) v(xslice16.outp) v(xslice16.outn) v(tap17) v(xslice17.outp) v(xslice17.outn) v(tap18) v(xslice18.outp) v(xslice18.outn) v(tap19) v(xslice19.outp) v(xslice19.outn) v(tap20) v(xslice20.outp) v(xslice20.outn) v(tap21) v(xslice21.outp) v(xslice21.outn) v(tap22) v(xslice22.outp) v(xslice22.outn) v(tap23) v(xslice23.outp) v(xslice23.outn) v(tap24) v(xslice24.outp) v(xslice24.outn) v(tap25) v(xslice25.outp) v(xslice25.outn) v(tap26) v(xslice26.outp) v(xslice26.outn) v(tap27) v(xslice27.outp) v(xslice27.outn) v(tap28) v(xslice28.outp) v(xslice28.outn) v(tap29) v(xslice29.outp) v(xslice29.outn) v(tap30) v(xslice30.outp) v(xslice30.outn) v(tap31) v(xslice31.outp) v(xslice31.outn)
-tran 2p 10.2n 0 5p
+tran 2p 10.2n 0 20p
 
 * Each delay is the mean over two rising and two falling crossings, so a static offset of the
 * preamp, which moves rising and falling crossings in opposite directions, cancels.

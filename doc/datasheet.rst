@@ -107,7 +107,8 @@ Codes in order, slow sine, trims 1000            0 errors at tt                 
 Codes in order after calibration                 0 / 0 / 0 / 0 errors, 32 codes              0           adc_run, extracted, CI run of 00c5a4e
 Calibration cycles                               61 / 61 / 61 / 61                           64          adc_run, extracted, CI run of 00c5a4e
 Thresholds off their taps after calibration      0 / 0 / 1 / 2 slices (missed)               0 slices    adc_run, extracted, CI run of 00c5a4e
-  with the bank and the cut clock buffer        0 / 2 / 4 / 2 slices (missed)               0 slices    adc_run, extracted, CI-like f1d4abf
+  with the bank and the cut clock buffer         0 / 2 / 4 / 2 slices (missed)               0 slices    adc_run, extracted, CI-like f1d4abf
+  with the precharge edge restored               - / 0 / 0 / - slices (tt, ff_cold not run)  0 slices    adc_run, extracted, development
 Residual offset after the search                 2.16 / 1.36 / 2.02 / 2.02 mV                3 mV        slice_trim, extracted, CI run of 3b5a1d2
 Offset sigma before the search                   3.14 / 3.04 / 3.16 / 3.14 mV                printed     slice_trim, extracted, CI run of 3b5a1d2
 DNL after calibration                            0.36 / 0.29 / 0.35 / 0.37 LSB               0.6 LSB     model, CI run of 3b5a1d2
@@ -202,26 +203,27 @@ were not run again. The controller's power was not simulated.
 
 The breakdown below comes from ``make power`` (``appdrop/power_breakdown.py``), which runs a copy of
 the top whose blocks each draw through their own 0 V source over a 32-cycle ramp at tt with trims at
-1000 (development run, extracted slice). The two runs average different ramps (32 and 128 cycles),
-and their totals differ by 0.08 mW.
+1000 (development run, extracted slice, with the present clock buffer). The two runs average
+different ramps (32 and 128 cycles).
 
 =====================================  ======
 Block                                  mW
 =====================================  ======
-31 slices (preamps and StrongARMs)     8.60
-Clock buffer with its spine            1.18
-Ladder (both reference sources)        1.11
-Thermometer bank                       0.24
-Encoder and output register            0.09
+31 slices (preamps and StrongARMs)     8.52
+Clock buffer with its spine            1.43
+Ladder (both reference sources)        1.10
+Thermometer bank                       0.22
+Encoder and output register            0.08
 Bias                                   0.04
 Cal buffer                             0.00
-Total                                  11.25
+Total                                  11.39
 =====================================  ======
 
-The slices take 8.6 mW against the 7.2 mW that the plan gave their preamps and StrongARMs. The clock
-buffer was cut from 2.08 mW to 1.18 mW (its last stage from 128 and 384 um to 40 and 120 um), and the
-switched capacitance of its own loads sets a floor near 0.76 mW, so the 10.8 mW aim needs the slices'
-current to come down.
+The slices take 8.5 mW against the 7.2 mW that the plan gave their preamps and StrongARMs. The clock
+buffer was first cut from 2.08 mW to 1.18 mW (its last stage from 128 and 384 um to 40 and 120 um),
+but the cut's slow precharge edge raised the calibrated thresholds at the slow corners (design notes),
+so its last nmos is back at 128 um and the buffer draws 1.43 mW. The switched capacitance of its own
+loads sets a floor near 0.76 mW, so the 10.8 mW aim needs the slices' current to come down.
 
 Plots
 -----

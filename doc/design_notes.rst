@@ -522,6 +522,48 @@ slice has 126 transistors against 57 in its schematic, from dummies and split fi
 converter run, and the model and model_vs_slices each run two simulations as one signoff job, so the
 machine holds more simulations than cores. Neither has been changed yet.
 
+Where CI's time goes, and what was cut
+--------------------------------------
+The last CI run on record (54d4ffd) took 6,897 s for its spec stage and was stopped at 7,200 s in its
+planted faults. Runs alone and side by side on this machine (development runs) put the parts in order:
+
+- Eight copies of the first 30 ns of adc_run at tt side by side took 389 to 444 s each against 350 s
+  alone, so with eight simulations on the eight cores each runs about 1.2 times slower, not two to two
+  and a half: those figures came from runs that shared the machine with more simulations than cores.
+- In that 30 ns, 91 % of the analysis time was device evaluation (``rusage all``: 289 of 318 s), and
+  the deck has 708,523 lines after expansion, which take 55 s to read. The time goes where the
+  transistors are evaluated, so the cost of a run follows its Newton iterations.
+- The model's feedthrough deck took 450 s alone and its slice_delay deck 410 s, of which 163 s went to
+  the five bus operating points and their AC sweeps. The model runs both at every corner, and again at
+  every corner for its planted ladder fault, which runs after the spec stage and so adds to CI's wall
+  time in full.
+
+Two changes came out of this:
+
+- The slice_delay transient takes a 20 ps step limit (mean delay and spread 185.10 and 9.451 ps
+  against 184.97 and 9.450 ps at 5 ps, 258 s against 410 s), and its bus operating points go straight
+  to gmin stepping (``noopiter``; 1,546 iterations against 1,807, the same bandwidths). The feedthrough
+  transient takes a 40 ps limit (2.307 mV at the worst tap against 2.304 mV, 394 s against 450 s).
+  Each of these moves its figure in the fourth digit.
+  The model at tt then took 14.3 minutes of its workers' CPU with six simulations on the machine,
+  against 29 in the f1d4abf run, with aperture spread 9.451 ps, feedthrough 2.307 mV, bus bandwidth
+  386.5 MHz, SNDR 29.17 dB and DNL 0.361 LSB (``signoff sim ... model --corner tt``).
+- The late-decision search starts 4 mV either side of its tap instead of 40 mV and halves 14 times
+  instead of 17, to 0.49 uV against 0.61 uV: the thresholds had lain 0.27 to 0.90 mV above their
+  taps at every corner and tap. A threshold beyond the first bracket now fails the tap.
+- Tried and not kept: switching adc_run's step control once calibration is done. ngspice applies
+  ``xtrtol`` again when a stopped run resumes ("Override trtol to 25"), so a deck can stop when done
+  rises, run two more cycles at 7 and go on at 25, the ramps' setting. Over 140 to 180 ns at tt, 25
+  took 6,205 Newton iterations against 8,730 at 7; the bus at the clock edges lay 0.3 mV lower and two
+  of 19 slice decisions near their thresholds went the other way, one ramp step each. During
+  calibration 25 saved nothing (the first 30 ns took 8,123 iterations against 7,873). But the whole
+  run at ff_cold stopped on "Timestep too small" (timestep 1.25e-22 s) at 201.4 ns, 70 ns after the
+  switch, as whole runs at 25 had stopped before, so adc_run stays at 7 throughout.
+- Tried and not kept: ``method=trap`` (934 time points against 1,302 over the first 30 ns, but only
+  11 % less time), ``vntol=1e-4`` (more iterations, 9,066 against 7,873), trtol 25 for the feedthrough
+  deck (no gain: its 20 ps step limit sets the step), and running the slice configuration beside the
+  converter's (it takes 37 s).
+
 Thresholds moved up at the slow corners with the cut clock buffer
 ------------------------------------------------------------------
 With the bank and the cut clock buffer the calibrated converter put its thresholds higher above their
@@ -539,6 +581,12 @@ development run) put the thresholds 3.32 mV above their taps on average, with on
 the spine for a fast rising edge alone (last pmos 240 um, third stage skewed to pull its gate down),
 which rose in 57 ps at ss_cold and 62 ps at ss_hot and fell in 88 and 96 ps, for 1.56 mW at tt against
 1.23 mW (clock_buffer bench). adc_run at ss_hot with it gave four slices again and 4.13 mV on average
-(development run), so the rising edge is not the cause, and that sizing was not kept. The precharge
-edge, and with it the time that the bus has to recover from the precharge kick before the next sample,
-is the next candidate. It has not been run.
+(development run), so the rising edge is not the cause, and that sizing was not kept.
+
+The precharge edge was. A spine with the first buffer's 128 um last nmos, a 40 um third-stage pmos to
+drive it and the cut's 120 um last pmos falls in 55 ps at ss_cold and 60 ps at ss_hot and still rises
+in 101 and 110 ps (clock_buffer bench, development runs). adc_run with it (development runs)
+put the thresholds 1.72 mV above their taps on average at ss_cold and
+2.58 mV at ss_hot, worst 5.67 and 5.94 mV, with no slice over the limit: lower than before the bank
+(2.27 and 3.26 mV). The spine now has that sizing. It draws 1.44 mW at tt with its loads against
+1.23 mW for the cut (clock_buffer bench), so about 0.2 mW of the cut comes back.

@@ -529,11 +529,14 @@ to the input network and the comparator noise and stay open in ``signoff/pending
    * - 34
      - Power 11.73 mW at tt left 2 % under 12 mW, the clock buffer drew about 2.1 mW against 1.2 mW,
        and no breakdown by block was published.
-     - The clock buffer's taper and last stage cut from 713 to 239 um of gate, a breakdown bench
-       (``make power``), and the breakdown in the datasheet.
-     - adc_ramp at tt with the bank (development run, extracted slice): 11.13 mW, 0 code errors. The
-       clock buffer with its spine takes 1.18 mW. The 10.8 mW aim is missed (``power_aim``). The cut
-       spine moved the calibrated thresholds at the slow corners (design notes).
+     - The clock buffer's taper and last stage cut from 713 to 239 um of gate, then its last nmos back to
+       128 um and the third stage's pmos to 40 um for a fast precharge edge; a breakdown
+       bench (``make power``), and the breakdown in the datasheet.
+     - adc_ramp at tt with the bank and the cut buffer (development run, extracted slice): 11.13 mW,
+       0 code errors. The cut spine's slow precharge edge moved the calibrated thresholds up at the
+       slow corners (design notes); with the precharge edge restored the breakdown gives the clock
+       buffer with its spine 1.43 mW and 11.39 mW in all (``make power``, development run). The
+       10.8 mW aim is missed (``power_aim``).
    * - 35
      - The pending rows excused clock_to_t by the ramps, and the crossings table predates the
        hysteresis repair.

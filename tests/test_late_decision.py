@@ -19,14 +19,14 @@ BANK_LAG_PS = 250
 OUTPUT_PS = 7
 
 
-def run(folder, halvings=17, replace=(), tap=8, **params):
+def run(folder, halvings=14, replace=(), tap=8, **params):
     """The bench's figures for one tap on the stand-in cells, with stand-in params overridden."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     lines = DECK.read_text().splitlines()[1:]
     body = "\n".join(line for line in lines if not line.startswith(".include") and line.strip() != ".end")
-    assert body.count("let halvings = 17\n") == 1
-    body = body.replace("let halvings = 17\n", f"let halvings = {halvings}\n")
+    assert body.count("let halvings = 14\n") == 1
+    body = body.replace("let halvings = 14\n", f"let halvings = {halvings}\n")
     for old, new in replace:
         assert body.count(old) == 1, old
         body = body.replace(old, new)
@@ -47,7 +47,7 @@ def test_known_answers(tmp_path, threshold, tap):
     assert found[f"threshold_after_high_mv_tap{tap}"] == pytest.approx(threshold, abs=1e-3)
     assert not any(f"_tap{other}" in name for name in found for other in TAPS if other != tap)
     assert found["wrong_codes"] == 0 and found["unjudged"] == 0 and found["bank_misses"] == 0
-    assert found["search_trials"] == 34 and found["whole_trials"] == 2
+    assert found["search_trials"] == 28 and found["whole_trials"] == 2
     assert found["slice_clock_delay_ps"] == pytest.approx(SLICE_CLOCK_PS, abs=5)
     assert found["bank_lag_min_ps"] == pytest.approx(BANK_LAG_PS, abs=5)
     assert found["bank_lag_max_ps"] == pytest.approx(BANK_LAG_PS, abs=5)
@@ -62,8 +62,8 @@ def test_known_answers(tmp_path, threshold, tap):
 
 @pytest.mark.parametrize("slow, fast", [("1.1n", "500p"), ("500p", "1.1n")])
 def test_latest_and_earliest_decision_in_either_order(tmp_path, slow, fast):
-    # The search's offsets after a low decision run 0, 20, 10 and 5 mV, so both delays come up.
-    delay = f"{{lowcoarse + lowfine > 7m ? {slow} : {fast}}}"
+    # The search's offsets after a low decision run 0, 2, 1 and 1.5 mV, so both delays come up.
+    delay = f"{{lowcoarse + lowfine > 1.7m ? {slow} : {fast}}}"
     found = run(tmp_path, halvings=4, standin_decision_delay=delay)
     assert found["t_latest_ps"] == pytest.approx(1100 + OUTPUT_PS, abs=20)
     assert found["t_earliest_ps"] == pytest.approx(500 + OUTPUT_PS, abs=20)
@@ -96,18 +96,28 @@ def test_undecided_bit_is_wrong(tmp_path):
 def test_run_that_stops_short_counts_in_full(tmp_path):
     found = run(tmp_path, halvings=2, replace=[("tran 10p $stop 0 50p", "tran 10p 7n 0 50p")])
     runs = 3
-    assert found["wrong_codes"] == 4 * runs
-    assert found["unjudged"] == 2 * runs
+    # Runs that stop short move no end of the search's first bracket, which counts as one more failed run.
+    assert found["wrong_codes"] == 4 * (runs + 1)
+    assert found["unjudged"] == 2 * (runs + 1)
 
 
 def test_kick_that_sets_nothing_counts_in_full(tmp_path):
     # 80 mV is out of the kick's reach from any offset of the search, so no kick high decides high.
     found = run(tmp_path, halvings=2, standin_threshold="80m")
     runs = 3
-    assert found["wrong_codes"] == 4 * runs
-    assert found["unjudged"] == 2 * runs
+    # The threshold also lies beyond the search's first bracket, which counts as one more failed run.
+    assert found["wrong_codes"] == 4 * (runs + 1)
+    assert found["unjudged"] == 2 * (runs + 1)
 
 
 def test_clock_pin_without_charge_fails(tmp_path):
     found = run(tmp_path, halvings=2, standin_pin="0")
     assert found["wrong_codes"] >= 1 and found["unjudged"] >= 1
+
+
+def test_threshold_beyond_the_first_bracket_fails(tmp_path):
+    # 6 mV lies outside the search's 4 mV bracket but within the kicks' reach, so every run is judged
+    # and only the bracket check fails the tap.
+    found = run(tmp_path, halvings=3, standin_threshold="6m")
+    assert found["wrong_codes"] == 4
+    assert found["unjudged"] == 2

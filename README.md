@@ -85,7 +85,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Codes in order, slow sine over 160 cycles, tt | 0 errors, 32 codes | 0 | adc_sine, extracted slice, CI run of 3b5a1d2 |
 | Codes in order at ss_cold, ss_hot and ff_cold, trims 1000 | 0 errors, 32 codes at each | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 (CI now takes the row at every corner from adc_run, after calibration) |
 | Codes in order at 750 MS/s, tt (stretch) | 0 errors | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
-| Power at 500 MS/s, supply and ladder, tt | 11.17 mW with the bank and the cut clock buffer (11.73 mW before both, CI run of 3b5a1d2); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, extracted slice, run of `.ci/run` on a clean clone of f1d4abf |
+| Power at 500 MS/s, supply and ladder, tt | 11.17 mW with the bank and the cut clock buffer (11.73 mW before both, CI run of 3b5a1d2); 11.39 mW with the precharge edge restored (make power, development run); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, extracted slice, run of `.ci/run` on a clean clone of f1d4abf |
 | Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values); one slice alone on its tap; in the converter the thresholds sit 1.37 to 3.26 mV above their taps on average (adc_run, extracted slices, CI run of ea6859f; trim_errors) | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
 | Residual offset at most 2 mV (stretch) | 2.16 mV worst, missed (1.99 mV in the CI run of 8e968bb) | 2 mV | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Offset sigma before trim | 3.14, 3.04, 3.16 and 3.14 mV over both taps | printed | slice_trim, extracted slice, CI run of 3b5a1d2 |
@@ -108,6 +108,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Tap feedthrough at the clock edges | 2.30, 2.35, 2.53 and 2.15 mV (missed at each) | 2 mV | feedthrough (project row), extracted slice |
 | Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average, from the 31 slices' kickback on the 200 ohm bus (cal_match) | 0 slices | adc_run (project row), CI runs of 2bd5e82 and 00c5a4e (same figures) |
 | Thresholds off their taps after calibration, with the bank and the cut clock buffer | 0, 2, 4 and 2 slices (6.73 mV worst at ss_cold, 7.38 mV at ss_hot, 6.40 mV at ff_cold), thresholds 1.36, 3.25, 4.15 and 2.23 mV above their taps on average; worse than before at ss_cold and ss_hot. adc_run at ss_hot with the first buffer's spine stages gave 1 slice and +3.32 mV, so the cut spine causes it; a spine resized for its rising edge alone still gave 4 slices (development runs, design notes) | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of f1d4abf |
+| Thresholds off their taps after calibration, with the bank and the precharge edge restored | 0 slices at ss_cold and ss_hot, thresholds 1.72 and 2.58 mV above their taps on average (worst 5.67 and 5.94 mV); tt and ff_cold not run with it before this text was written | 0 slices | adc_run (project row), extracted slices, development runs |
 | Reset 1 us after a supply ramp, ss_hot | the two slices froze codes 7 and 5, as with the bias settled first | equal codes | make reset-after-bias (development run before the bank, extracted slices; not rerun since the bench put a bank flip-flop behind each slice) |
 | Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml |
 | Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b; keep rule of the search inverted caught by cal_bench (248 failures, development run); one ladder segment at half width, aimed at dnl | | signoff faults |
