@@ -108,14 +108,14 @@ Codes in order after calibration                 0 / 0 / 0 / 0 errors, 32 codes 
 Calibration cycles                               61 / 61 / 61 / 61                           64          adc_run, extracted, CI run of 00c5a4e
 Thresholds off their taps after calibration      0 / 0 / 1 / 2 slices (missed)               0 slices    adc_run, extracted, CI run of 00c5a4e
   with the bank and the cut clock buffer         0 / 2 / 4 / 2 slices (missed)               0 slices    adc_run, extracted, CI-like f1d4abf
-  with the precharge edge restored               - / 0 / 0 / - slices (tt, ff_cold not run)  0 slices    adc_run, extracted, development
+  with the precharge edge restored               1 / 0 / 0 / 2 slices (missed)               0 slices    adc_run, extracted, CI-like 3630683
 Residual offset after the search                 2.16 / 1.36 / 2.02 / 2.02 mV                3 mV        slice_trim, extracted, CI run of 3b5a1d2
 Offset sigma before the search                   3.14 / 3.04 / 3.16 / 3.14 mV                printed     slice_trim, extracted, CI run of 3b5a1d2
 DNL after calibration                            0.36 / 0.29 / 0.35 / 0.37 LSB               0.6 LSB     model, CI run of 3b5a1d2
 INL after calibration                            0.34 / 0.28 / 0.35 / 0.34 LSB               0.5 LSB     model, CI run of 3b5a1d2
 SNDR, 249.9 MHz sine                             29.16 / 28.88 / 28.34 / 29.48 dB            28 dB       model, CI run of 00c5a4e
 Model against calibrated slices                  0.038 / 0.038 / 0.053 / 0.023 LSB           0.25 LSB    model_vs_slices, extracted, CI 2bd5e82
-Power, 500 MS/s                                  11.17 mW at tt                              12 mW (tt)  adc_ramp, extracted, CI-like f1d4abf
+Power, 500 MS/s                                  11.28 mW at tt                              12 mW (tt)  adc_ramp, extracted, CI-like 3630683
 Bias settling after the supply ramp              551 / 771 / 879 / 335 ns                    1000 ns     bias_start, schematic
 Comparator noise, input-referred (estimate)      0.32 / 0.32 / 0.38 / 0.29 mV rms            none        .noise in the model bench, CI 2bd5e82
 Latch time constant                              39.8 / 95.0 / 73.6 / 24.2 ps                40 ps       latch_tau, extracted, CI of 8e968bb
@@ -194,9 +194,10 @@ their taps on the ramp").
 Power
 -----
 
-The converter draws 11.17 mW at tt and 500 MS/s from the supply and both ladder ends together, with
-the thermometer bank in and the cut clock buffer (adc_ramp at tt, extracted slice, run of ``.ci/run``
-on a clean clone of f1d4abf).
+The converter draws 11.28 mW at tt and 500 MS/s from the supply and both ladder ends together, with
+the thermometer bank in and the clock buffer's precharge edge restored (adc_ramp at tt, extracted
+slice, run of ``.ci/run`` on a clean clone of 3630683); 11.17 mW with the cut clock buffer (run of
+f1d4abf).
 Before the bank and the cut it drew 11.73 mW at tt, and 9.01, 9.85 and 14.26 mW at ss_cold, ss_hot and
 ff_cold (adc_ramp, CI run of commit 3b5a1d2). The lock states power at tt only, so the other corners
 were not run again. The controller's power was not simulated.

@@ -564,6 +564,14 @@ Two changes came out of this:
   deck (no gain: its 20 ps step limit sets the step), and running the slice configuration beside the
   converter's (it takes 37 s).
 
+The run of ``.ci/run`` on a clean clone of 3630683 with these changes took 6,597 s for its spec stage
+against 6,897 s for 54d4ffd, and 7,586 s (126 minutes) in all (SIGNOFF OPEN for the converter, with its planted faults taking 932 s after the spec stage, and SIGNOFF PASS for the drawn slice). Its run folders show where the time went:
+slice_trim's 128 samples took about 85 s each under full load against 36 to 60 s alone in earlier
+runs, about 180 minutes of one core, and model_vs_slices 27 to 29 minutes a corner, so the two
+lone-slice benches at reltol 1e-4 take about as much as the four calibrated converter runs (70 to 83
+minutes of ngspice CPU each). They are the next place to cut; the converter runs set the critical
+path at 72 to 92 minutes of wall time.
+
 Thresholds moved up at the slow corners with the cut clock buffer
 ------------------------------------------------------------------
 With the bank and the cut clock buffer the calibrated converter put its thresholds higher above their
@@ -589,4 +597,15 @@ in 101 and 110 ps (clock_buffer bench, development runs). adc_run with it (devel
 put the thresholds 1.72 mV above their taps on average at ss_cold and
 2.58 mV at ss_hot, worst 5.67 and 5.94 mV, with no slice over the limit: lower than before the bank
 (2.27 and 3.26 mV). The spine now has that sizing. It draws 1.44 mW at tt with its loads against
-1.23 mW for the cut (clock_buffer bench), so about 0.2 mW of the cut comes back.
+1.23 mW for the cut (clock_buffer bench), so about 0.2 mW of the cut comes back, and the converter
+draws 11.28 mW at tt.
+
+In the run of ``.ci/run`` on a clean clone of 3630683 the four corners gave 1, 0, 0 and 2 slices, with
+the thresholds 1.61, 1.72, 2.58 and 2.39 mV above their taps on average. The slow corners are as good
+as or better than before the bank, but at tt and ff_cold, where the precharge edge falls in 41 ps and
+less, the thresholds sit higher than with the cut (1.36 and 2.23 mV): slice 1 at tt reads 6.40 mV
+against 6.23 mV, and slices 1 and 2 at ff_cold 6.57 and 7.03 mV. The thresholds follow the precharge
+edge both ways: the slow edge raised them at the slow corners, and the faster one raises them a little
+at tt and ff_cold (the cause of the second has not been separated). The end slices, which also lose
+the ladder-end source drop, are the first over. trim_errors stays open; the calibration that sees the bus kick (fault 32) is the
+repair that the plan gives.

@@ -85,13 +85,13 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Codes in order, slow sine over 160 cycles, tt | 0 errors, 32 codes | 0 | adc_sine, extracted slice, CI run of 3b5a1d2 |
 | Codes in order at ss_cold, ss_hot and ff_cold, trims 1000 | 0 errors, 32 codes at each | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 (CI now takes the row at every corner from adc_run, after calibration) |
 | Codes in order at 750 MS/s, tt (stretch) | 0 errors | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
-| Power at 500 MS/s, supply and ladder, tt | 11.17 mW with the bank and the cut clock buffer (11.73 mW before both, CI run of 3b5a1d2); 11.39 mW with the precharge edge restored (make power, development run); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, extracted slice, run of `.ci/run` on a clean clone of f1d4abf |
+| Power at 500 MS/s, supply and ladder, tt | 11.17 mW with the bank and the cut clock buffer (11.73 mW before both, CI run of 3b5a1d2); 11.28 mW with the precharge edge restored (run of `.ci/run` on a clean clone of 3630683); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, extracted slice |
 | Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values); one slice alone on its tap; in the converter the thresholds sit 1.37 to 3.26 mV above their taps on average (adc_run, extracted slices, CI run of ea6859f; trim_errors) | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
 | Residual offset at most 2 mV (stretch) | 2.16 mV worst, missed (1.99 mV in the CI run of 8e968bb) | 2 mV | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Offset sigma before trim | 3.14, 3.04, 3.16 and 3.14 mV over both taps | printed | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Bias settled within 5 % after the supply ramp | 551, 771, 879 and 335 ns at tt, ss_cold, ss_hot and ff_cold | 1000 ns | bias_start, schematic bias with the converter's vbias load |
-| Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI runs of 2bd5e82 and 00c5a4e, and with the bank the run of `.ci/run` on a clean clone of f1d4abf |
-| Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI runs of 2bd5e82 and 00c5a4e, and with the bank the run of f1d4abf |
+| Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI runs of 2bd5e82 and 00c5a4e, and with the bank the runs of `.ci/run` on clean clones of f1d4abf and 3630683 |
+| Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI runs of 2bd5e82 and 00c5a4e, and with the bank the runs of f1d4abf and 3630683 |
 | Controller bench, reset test | 0 failures, 0 unknown outputs, every code 0 to 15 frozen | 0 | cal_rtl (RTL, Icarus) |
 | Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.10 ns, hold slack 0.09 ns, 0 routing violations, with the banked t's input delay at 0 to 0.8 ns | at least 0, 0 | cal_flow (OpenROAD flow, development run) |
 | DNL and INL after calibration | 0.36 and 0.34 LSB at tt, 0.29 and 0.28 at ss_cold, 0.35 and 0.35 at ss_hot, 0.37 and 0.34 at ff_cold | 0.6 and 0.5 LSB | model, CI runs of 3b5a1d2, 2bd5e82 and 00c5a4e (same figures) |
@@ -108,7 +108,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Tap feedthrough at the clock edges | 2.30, 2.35, 2.53 and 2.15 mV (missed at each) | 2 mV | feedthrough (project row), extracted slice |
 | Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average, from the 31 slices' kickback on the 200 ohm bus (cal_match) | 0 slices | adc_run (project row), CI runs of 2bd5e82 and 00c5a4e (same figures) |
 | Thresholds off their taps after calibration, with the bank and the cut clock buffer | 0, 2, 4 and 2 slices (6.73 mV worst at ss_cold, 7.38 mV at ss_hot, 6.40 mV at ff_cold), thresholds 1.36, 3.25, 4.15 and 2.23 mV above their taps on average; worse than before at ss_cold and ss_hot. adc_run at ss_hot with the first buffer's spine stages gave 1 slice and +3.32 mV, so the cut spine causes it; a spine resized for its rising edge alone still gave 4 slices (development runs, design notes) | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of f1d4abf |
-| Thresholds off their taps after calibration, with the bank and the precharge edge restored | 0 slices at ss_cold and ss_hot, thresholds 1.72 and 2.58 mV above their taps on average (worst 5.67 and 5.94 mV); tt and ff_cold not run with it before this text was written | 0 slices | adc_run (project row), extracted slices, development runs |
+| Thresholds off their taps after calibration, with the bank and the precharge edge restored | 1, 0, 0 and 2 slices (slice 1 at tt 6.40 mV, slices 1 and 2 at ff_cold 6.57 and 7.03 mV, against 6.23 mV), thresholds 1.61, 1.72, 2.58 and 2.39 mV above their taps on average: better than before the bank at ss_hot, as before at ss_cold and ff_cold, one slice worse at tt | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of 3630683 |
 | Reset 1 us after a supply ramp, ss_hot | the two slices froze codes 7 and 5, as with the bias settled first | equal codes | make reset-after-bias (development run before the bank, extracted slices; not rerun since the bench put a bank flip-flop behind each slice) |
 | Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml |
 | Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b; keep rule of the search inverted caught by cal_bench (248 failures, development run); one ladder segment at half width, aimed at dnl | | signoff faults |
@@ -191,36 +191,31 @@ window around the expected value, falling back to the whole span when the window
 a sample from 52 to 33 transients at the same resolution.
 
 CPU of one core for each bench and corner, and the wall time of each run in the run of `.ci/run` on a
-clean clone of f1d4abf (the first with the bank that ran every corner, started 09:07 with two
-development runs sharing the machine). adc_run, the model and model_vs_slices print their own CPU.
-The figures before the thermometer bank are from the run of `.ci/run` on a clean clone of commit
-00c5a4e and the runs of 2bd5e82 and b67b87b. The bank costs about 15 % of a converter run (design
-notes, "CI past its limit with the bank"). Since the lock takes codes_ramp from adc_run, adc_ramp runs
-at tt only.
+clean clone of 3630683 (started 16:56 with an empty HOME; one development run shared the machine for its
+first 14 minutes). adc_run, the model and model_vs_slices print their own CPU; the other figures are
+the wall time of each run folder. The figures before the thermometer bank are from the run of
+`.ci/run` on a clean clone of commit 00c5a4e.
 
-| Bench | CPU a run | Runs |
+| Bench | A run | Runs |
 |---|---|---|
-| adc_ramp | 18 to 24 min before the bank; with it 54 min of wall time at tt, and more than 59 min at 750 MS/s (f1d4abf) | 2 (tt at 500 and 750 MS/s) |
-| adc_sine | 27 min before the bank; 62 min of wall time with it (f1d4abf) | 1 |
-| adc_run | 46, 43, 39 and 48 min before the bank; with it 92, 81, 72 and 91 min of ngspice CPU at tt, ss_cold, ss_hot and ff_cold, 86 to 117 min of wall time (f1d4abf) | 4 |
-| slice_trim | 36 to 60 s a sample alone, median 44 s; the 128 samples ended 86 min into the f1d4abf run | 128 |
-| model | 11.4 to 12.2 min of its workers' CPU alone before it ran the bus sweep; 27 to 30 min with it in the f1d4abf run. The feedthrough, delay_spread and bus_bandwidth rows take their figures from this run | 4, and 4 for its planted fault |
-| model_vs_slices | 11.0 to 12.3 min of its workers' CPU alone; 37.6 min at tt in the f1d4abf run | 4 |
-| late_decision | 3.4 min for one tap at ss_cold (development run); the row runs the deck once for each of its five taps | 20 |
-| encoder_codes | 3.1 min at ss_cold (development run); the four runs took 8 minutes of wall time side by side (f1d4abf) | 4 |
-| cal_flow | about 5 min on two cores | 1 |
-| cal_rtl | 2 s | 1, and 1 for its planted fault |
+| adc_ramp | 35 min of wall time at tt; at 750 MS/s it started 65 minutes in and ran past 100 minutes | 2 (tt at 500 and 750 MS/s) |
+| adc_sine | 46 min of wall time | 1 |
+| adc_run | 82, 74, 70 and 83 min of ngspice CPU at tt, ss_cold, ss_hot and ff_cold (46, 43, 39 and 48 before the bank), 72 to 92 min of wall time | 4 |
+| slice_trim | 1.0 to 2.0 min a sample, about 85 s in most; the 128 samples took two to four cores for the first 67 minutes, about 180 minutes of one core in all | 128 |
+| model | 14.4 to 17.7 min of its workers' CPU, 10.6 to 13.0 min of wall time; the feedthrough, delay_spread and bus_bandwidth rows take their figures from this run | 4, and 4 for its planted fault |
+| model_vs_slices | 27.3 to 29.4 min of its workers' CPU, 22 to 23 min of wall time | 4 |
+| late_decision | 0.6 to 4.6 min a run, the slow corners the longest | 20 |
+| encoder_codes | 4.2 to 4.5 min | 4 |
+| cal_flow | 7.2 min on two cores | 1 |
+| cal_rtl | under a second | 1, and 1 for its planted fault |
 | slice_hysteresis, latch_tau, bias_start | 2 min or less | 4 each |
 
-adc_run's cost came from ngspice itself: in a deck with an XSPICE device it sets trtol to 1 unless
-`xtrtol` is set, and at 25 whole runs stopped on a time step error (design notes, "CI over its time
-limit with the calibrated converter"). Before the bank, a run of `.ci/run` on a clean clone of commit
-00c5a4e with an empty HOME took 5,454 s on this machine's 8 cores, with development runs sharing the
-machine. With the bank CI runs well past its 120-minute limit on this machine (``ci_wall_time`` in
-signoff/pending). The run of `.ci/run` on a clean clone of f1d4abf was stopped after 145 minutes
-with its spec stage still going. Its four adc_run runs had ended 86 to 117 minutes in, adc_ramp at
-750 MS/s was still running after 59 minutes, the late-decision runs had begun 124 minutes in (tt
-done, 0 wrong codes), and the planted faults had not started. The four calibrated converter runs set the time: each
-took 72 to 92 minutes of one core in that run, and every run took two to two and a half times its CPU
-alone while eight or more simulations shared the machine, so CI is about four times the 30 minutes that
-the specification aims at.
+Eight simulations side by side each run about 1.2 times slower than alone (eight copies of 30 ns of
+adc_run; design notes, "Where CI's time goes, and what was cut"), so the total of the table, close to
+950 minutes of one core, sets CI's time more than any one run. slice_trim and model_vs_slices, the
+lone-slice benches at reltol 1e-4, take about 300 of them, the four calibrated converter runs about
+310, and the model with its planted fault about 130. This run's spec stage took 6,597 s and the whole
+run 7,586 s (126 minutes), SIGNOFF OPEN for the converter, with its planted faults taking 932 s after the spec stage, and SIGNOFF PASS for the drawn slice; CI is about four times the 30 minutes that the specification aims at, and over
+both the 100 minutes that CI may take and its 120-minute limit (`ci_wall_time` in signoff/pending). The next cuts
+are in the lone-slice benches: their 33 and 15 transients a sample at reltol 1e-4 were last timed
+alone at 36 to 60 s a sample, and under full load they take about 85 s.
