@@ -353,8 +353,8 @@ if $measured
 end
 
 * The search starts 4 mV either side of the tap and halves 14 times, to 0.49 uV. The thresholds lay
-* 0.27 to 0.90 mV above their taps at every corner and tap (development runs), and a threshold beyond
-* the first bracket fails the run below.
+* 0.30 to 0.97 mV above their taps at every corner and tap (run of .ci/run on a clean clone of
+* 3630683), and a threshold beyond the first bracket fails the run below.
 let halvings = 14
 let bracket = 0.004
 let cases = halvings
@@ -696,7 +696,8 @@ end
 * halving of its edge: the search then never came near the threshold, and the tap counts as a failed run.
 let beyond = (low_after_low le -bracket) + (high_after_low ge bracket) + (low_after_high le -bracket) + (high_after_high ge bracket)
 if beyond gt 0
-  echo "late_decision: a threshold of tap $tap lies beyond 4 mV of the tap"
+  let bracket_mv = bracket*1e3
+  echo "late_decision: a threshold of tap $tap lies beyond $&bracket_mv mV of the tap"
   let wrong = wrong + 4
   let unjudged = unjudged + 2
 end

@@ -550,7 +550,8 @@ Two changes came out of this:
   386.5 MHz, SNDR 29.17 dB and DNL 0.361 LSB (``signoff sim ... model --corner tt``).
 - The late-decision search starts 4 mV either side of its tap instead of 40 mV and halves 14 times
   instead of 17, to 0.49 uV against 0.61 uV: the thresholds had lain 0.27 to 0.90 mV above their
-  taps at every corner and tap. A threshold beyond the first bracket now fails the tap.
+  taps at every corner and tap with the cut clock buffer (development runs), and 0.30 to 0.97 mV with
+  the present one (run of 3630683). A threshold beyond the first bracket now fails the tap.
 - Tried and not kept: switching adc_run's step control once calibration is done. ngspice applies
   ``xtrtol`` again when a stopped run resumes ("Override trtol to 25"), so a deck can stop when done
   rises, run two more cycles at 7 and go on at 25, the ramps' setting. Over 140 to 180 ns at tt, 25
@@ -565,7 +566,9 @@ Two changes came out of this:
   converter's (it takes 37 s).
 
 The run of ``.ci/run`` on a clean clone of 3630683 with these changes took 6,597 s for its spec stage
-against 6,897 s for 54d4ffd, and 7,586 s (126 minutes) in all (SIGNOFF OPEN for the converter, with its planted faults taking 932 s after the spec stage, and SIGNOFF PASS for the drawn slice). Its run folders show where the time went:
+against 6,897 s for 54d4ffd, and 7,586 s (126 minutes) in all (SIGNOFF OPEN for the converter, with
+its planted faults taking 932 s after the spec stage, and SIGNOFF PASS for the drawn slice). Its run
+folders show where the time went:
 slice_trim's 128 samples took about 85 s each under full load against 36 to 60 s alone in earlier
 runs, about 180 minutes of one core, and model_vs_slices 27 to 29 minutes a corner, so the two
 lone-slice benches at reltol 1e-4 take about as much as the four calibrated converter runs (70 to 83
@@ -602,10 +605,10 @@ draws 11.28 mW at tt.
 
 In the run of ``.ci/run`` on a clean clone of 3630683 the four corners gave 1, 0, 0 and 2 slices, with
 the thresholds 1.61, 1.72, 2.58 and 2.39 mV above their taps on average. The slow corners are as good
-as or better than before the bank, but at tt and ff_cold, where the precharge edge falls in 41 ps and
-less, the thresholds sit higher than with the cut (1.36 and 2.23 mV): slice 1 at tt reads 6.40 mV
+as or better than before the bank, but at tt, where the precharge edge falls in 41 ps, and at ff_cold
+(its edge not measured) the thresholds sit higher than with the cut (1.36 and 2.23 mV): slice 1 at tt reads 6.40 mV
 against 6.23 mV, and slices 1 and 2 at ff_cold 6.57 and 7.03 mV. The thresholds follow the precharge
 edge both ways: the slow edge raised them at the slow corners, and the faster one raises them a little
 at tt and ff_cold (the cause of the second has not been separated). The end slices, which also lose
-the ladder-end source drop, are the first over. trim_errors stays open; the calibration that sees the bus kick (fault 32) is the
-repair that the plan gives.
+the ladder-end source drop, are the first over. trim_errors stays open; the calibration that sees
+the bus kick (fault 32) is the repair that the plan gives.
