@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from appdrop import measure
+from appdrop import cal_rtl, measure
 from appdrop.measure import MeasureError
 from appdrop.mismatch import mismatch_header
 from appdrop.toml_text import table_lines
@@ -61,8 +61,12 @@ class BenchError(RuntimeError):
 
 def compile_controller(folder):
     """The controller's Icarus image in folder, where d_cosim looks for it."""
+    try:
+        models = cal_rtl.cell_models()
+    except cal_rtl.BenchError as error:
+        raise BenchError(str(error)) from error
     command = ["iverilog", "-g2012", "-s", "cal_ctrl_cosim", "-o", str(Path(folder) / IMAGE),
-               *(str(ROOT / path) for path in RTL)]
+               *(str(ROOT / path) for path in RTL), *models]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode or not (Path(folder) / IMAGE).is_file():
         raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")

@@ -13,6 +13,9 @@ SOURCES = [
     "benches/cal_rtl/comparator_bank.sv",
     "benches/cal_rtl/cal_rtl_tb.sv",
 ]
+# the kit's models of its cells, for the clock gate that the controller instantiates
+CELL_MODELS = ("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
+               "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v")
 TOP = "cal_rtl_tb"
 REQUIRED = ("failures", "unknown_outputs")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
@@ -39,12 +42,21 @@ def parse_figures(text, required=REQUIRED):
     return figures
 
 
+def cell_models():
+    """Paths of the kit's Verilog cell models under $PDK_ROOT; a missing one fails."""
+    root = os.environ.get("PDK_ROOT")
+    paths = [Path(root, model) for model in CELL_MODELS] if root else []
+    if not paths or not all(path.is_file() for path in paths):
+        raise BenchError("PDK_ROOT holds no Verilog models of the ihp-sg13g2 cells")
+    return [str(path) for path in paths]
+
+
 def run_bench(folder, root=ROOT):
     """Compile and run the bench in folder, and return its output and figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{TOP}.vvp"
-    sources = [str(root / source) for source in SOURCES]
+    sources = [str(root / source) for source in SOURCES] + cell_models()
 
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image), *sources],
                               capture_output=True, text=True)

@@ -1,4 +1,5 @@
-"""Power by block, from a copy of the top whose blocks each draw through their own 0 V source."""
+"""Power by block, from a copy of the top whose blocks each draw through their own 0 V source, and the
+calibration controller's from its own transistor run."""
 
 import argparse
 import os
@@ -8,8 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
+from appdrop import cal_power
 from appdrop.adc_run import CONVERTER_CELLS, BenchError, read_table, recorded_run, run_ngspice
 from appdrop.measure import MeasureError, rising_edges
+from appdrop.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "appdrop.spice"
@@ -261,14 +264,19 @@ def run(cycles):
     columns = read_table(Path(folder) / RECORD, vectors(groups))
     # the lead cycles let the bias and the first decisions settle
     figures = breakdown(columns, groups, LEAD_CYCLES - 1, cycles)
+    try:
+        figures["controller"] = cal_power.measure(Path(folder) / "controller")["ctrl_power_mw"]
+    except (cal_power.PowerError, SimulationError, OSError) as error:
+        raise BenchError(f"controller: {error}") from None
     return figures, seconds
 
 
 def report(figures, cycles, seconds):
-    for name in ("ladder", *(group for group in GROUPS if group != "ladder"), "unassigned"):
+    for name in ("ladder", *(group for group in GROUPS if group != "ladder"), "unassigned", "controller"):
         if name in figures:
             print(f"{name}_mw = {figures[name]:.4f}")
-    print(f"power_mw = {figures['total']:.4f}")
+    print(f"top_mw = {figures['total']:.4f}")
+    print(f"power_mw = {figures['total'] + figures.get('controller', 0.0):.4f}")
     print(f"cycles = {cycles}")
     print(f"ngspice_cpu_s = {seconds:.0f}")
 

@@ -19,7 +19,8 @@ rsrc vsrc vin 200
 * of the runs without it.
 .options klu reltol=1e-3 trtol=25
 .tran 20p {stop+2.75*period} 0 100p
-.meas tran power_mw avg v(power) from={start} to={stop}
+* the post adds the controller's power to this for power_mw
+.meas tran analog_power_mw avg v(power) from={start} to={stop}
 
 .control
 set wr_singlescale

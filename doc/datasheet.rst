@@ -27,7 +27,7 @@ Port               Direction  Description
 =================  =========  ===========================================================
 vdd, vss           supply     1.08 to 1.32 V
 vin                input      0.65 to 1.05 V, from a 200 ohm source
-vrefh, vrefl       input      ladder ends, 1.05 V and 0.65 V
+vrefh, vrefl       input      ladder ends, 1.05 V and 0.65 V, each carrying about 2.8 mA of ladder current; the figures are for 1 ohm sources, and each ohm moves the end taps by about 2.8 mV
 clk                input      500 MS/s, the comparators evaluate while it is high
 cal                input      high shorts every preamp input to its own tap and adds the half step
 trim0..trim123     input      slice k takes trim(4k-4) to trim(4k-1), LSB first, 1000 is mid-code
@@ -84,6 +84,10 @@ done rises                                  61 (64 allowed)
 first code to use (registered)              64
 ==========================================  ==================================
 
+Once done is high, the kit's latch-based clock gate (sg13g2_lgcp_1) stops the clock of every
+controller register except the two of the reset synchroniser, so the frozen trims draw no clock power.
+Asserting rst_n clears done and starts the clock again.
+
 cal falls on a falling edge because dropping it while the comparators evaluate would share their
 input charge with the bus during a decision. rst_n must stay low for at least 1 us after the supply is
 valid, because the bias settles in up to 879 ns (ss_hot, bias_start, schematic bias with the
@@ -115,11 +119,12 @@ DNL after calibration                            0.36 / 0.29 / 0.35 / 0.37 LSB  
 INL after calibration                            0.34 / 0.28 / 0.35 / 0.34 LSB               0.5 LSB     model, CI run of 3b5a1d2
 SNDR, 249.9 MHz sine                             29.16 / 28.88 / 28.34 / 29.48 dB            28 dB       model, CI run of 00c5a4e
 Model against calibrated slices                  0.038 / 0.038 / 0.053 / 0.023 LSB           0.25 LSB    model_vs_slices, extracted, CI 2bd5e82
-Power, 500 MS/s                                  11.28 mW at tt                              12 mW (tt)  adc_ramp, extracted, CI-like 3630683
+Power, 500 MS/s, converter and controller        11.28 + 0.064 mW at tt                      12 mW (tt)  adc_ramp, extracted, CI-like 3630683; controller in development runs
+Controller after its search                      0.064 mW at tt                              0.2 mW      adc_ramp's post, kit cells, development run
 Bias settling after the supply ramp              551 / 771 / 879 / 335 ns                    1000 ns     bias_start, schematic
 Comparator noise, input-referred (estimate)      0.32 / 0.32 / 0.38 / 0.29 mV rms            none        .noise in the model bench, CI 2bd5e82
 Latch time constant                              39.8 / 95.0 / 73.6 / 24.2 ps                40 ps       latch_tau, extracted, CI of 8e968bb
-Controller setup and hold slack, 2 ns            0.10 and 0.09 ns, 0 routing violations      0           cal_flow, routed, slow and fast Liberty
+Controller setup and hold slack, 2 ns            0.04 and 0.05 ns, 0 routing violations      0           cal_flow, routed, slow and fast Liberty
 Late decisions, codes other than old and new     0 / 0 / 0 / 0                               0           late_decision, extracted, development runs
 ===============================================  ==========================================  ==========  =====================================
 
@@ -183,10 +188,15 @@ Offsets before and after the trim
 Each slice_trim sample is one slice with a fixed-seed mismatch draw on the bottom or the top tap. It
 measures the threshold at mid-code, runs the controller's search with noise sized from .noise, and
 measures the threshold again at the frozen code. The plot shows the 128 samples of the CI run of commit
-8e968bb (extracted slice). The slice is alone on its tap. In the converter, 31 slices kick the bus
-together, and their thresholds sit 1.37, 2.27, 3.26 and 2.28 mV above their taps on average at tt,
-ss_cold, ss_hot and ff_cold (adc_run, CI run of 4d3129b; design notes, "Calibrated thresholds above
-their taps on the ramp").
+8e968bb (extracted slice). The slice is alone on its tap.
+
+In the converter the 31 slices kick the 200 ohm bus together. Against the source, the input that the
+converter digitises, this raises the calibrated thresholds by 4.6 to 5.8 mV at ss_hot (slices 16 and
+2) and by 8.2 mV at ff_cold (slice 2) (``make cal-match``, extracted slice, no mismatch, development
+runs). adc_run reads the thresholds on the bus at the clock pin's rising edge, where the kicks hold the
+bus below the source, so it gives smaller figures: 1.37, 2.27, 3.26 and 2.28 mV above the taps on
+average at tt, ss_cold, ss_hot and ff_cold (CI run of 4d3129b; design notes, "Calibrated thresholds
+above their taps on the ramp").
 
 .. image:: plots/offsets.png
    :width: 400
@@ -194,13 +204,24 @@ their taps on the ramp").
 Power
 -----
 
-The converter draws 11.28 mW at tt and 500 MS/s from the supply and both ladder ends together, with
+The analog top draws 11.28 mW at tt and 500 MS/s from the supply and both ladder ends together, with
 the thermometer bank in and the clock buffer's precharge edge restored (adc_ramp at tt, extracted
 slice, run of ``.ci/run`` on a clean clone of 3630683); 11.17 mW with the cut clock buffer (run of
-f1d4abf).
-Before the bank and the cut it drew 11.73 mW at tt, and 9.01, 9.85 and 14.26 mW at ss_cold, ss_hot and
-ff_cold (adc_ramp, CI run of commit 3b5a1d2). The lock states power at tt only, so the other corners
-were not run again. The controller's power was not simulated.
+f1d4abf). Before the bank and the cut it drew 11.73 mW at tt, and 9.01, 9.85 and 14.26 mW at ss_cold,
+ss_hot and ff_cold (adc_ramp, CI run of commit 3b5a1d2). The lock states power at tt only, so the
+other corners were not run again.
+
+The calibration controller draws 0.064 mW after its search (``appdrop/cal_power.py``, development
+run), which adc_ramp's post adds to the analog top's figure for the power row. The bench maps
+``rtl/cal_ctrl.sv`` with Yosys onto the kit's typical Liberty (267 flip-flops and about 820 gates), gives
+each clock net a tree of sg13g2_buf_16 leaves of at most eight sinks as the flow's tree has, and
+drives it from the converter clock through 50 ohm and an sg13g2_buf_8. It runs the search in Icarus on
+the mapped netlist and then four cycles at 500 MHz with t walking one level a cycle on the kit's
+transistors. The cells on a net that moves run a transient, and the others sit at their operating
+point with their inputs held at their logic levels. With its clock gated, 19 cells move: the root
+buffer, the clock gate, the synchroniser's two flip-flops and three gates behind each of the five t
+inputs that change in the window. With every register clocked, as before the gate, the same bench
+gives 6.0 mW (323 cells move).
 
 The breakdown below comes from ``make power`` (``appdrop/power_breakdown.py``), which runs a copy of
 the top whose blocks each draw through their own 0 V source over a 32-cycle ramp at tt with trims at
@@ -217,7 +238,8 @@ Thermometer bank                       0.22
 Encoder and output register            0.08
 Bias                                   0.04
 Cal buffer                             0.00
-Total                                  11.39
+Total of the analog top                11.39
+Calibration controller after search    0.06
 =====================================  ======
 
 The slices take 8.5 mW against the 7.2 mW that the plan gave their preamps and StrongARMs. The clock

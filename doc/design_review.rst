@@ -577,3 +577,7 @@ to the input network and the comparator noise and stay open in ``signoff/pending
      - ``cal_rtl`` (0 failures). On scratch copies, a controller that counts one cycle early gave 204
        failures, a vote window one edge early 248, and trims updated on the falling edge 33. The planted
        keep-rule fault gives 248.
+   * - 56
+     - Every controller register stayed clocked after done: 6.0 mW at tt, about 17 mW with the top.
+     - A kit clock gate stops them once done rises.
+     - adc_ramp's post, rows ``controller_power`` and ``power``: 0.064 mW (development run).

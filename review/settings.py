@@ -60,10 +60,10 @@ def work(schematic=False):
     for name, log in zip(("fast", "tight"), logs):
         figures = dict(re.findall(r"(\w+)=([-\d.e+]+)", log.read_text()))
         rows.append((name, figures.get("code_errors", "none"), figures.get("codes_seen", "none"),
-                     figures.get("power_mw", "none")))
+                     figures.get("analog_power_mw", "none")))
     shift = (FOLDER / "compare.log").read_text().strip()
     netlist = "schematic slice" if schematic else "extracted slice"
-    return f"{netlist}\n" + table(("settings", "code_errors", "codes_seen", "power_mw"), rows) + f"\n{shift}"
+    return f"{netlist}\n" + table(("settings", "code_errors", "codes_seen", "analog_power_mw"), rows) + f"\n{shift}"
 
 
 def main():

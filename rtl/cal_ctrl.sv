@@ -6,7 +6,8 @@
 // edges after it is made. A trial bit is kept when most of VOTES decisions say the threshold is
 // still below the tap, and the last of them is taken straight from t on the edge that sets the
 // next trial code. The codes are then frozen, cal falls on the next falling clock edge, and done
-// rises on the second rising edge after that.
+// rises on the second rising edge after that. From then on the clock of every register but the
+// reset synchroniser is stopped, until the next reset.
 
 `timescale 1ns / 1ps
 
@@ -43,6 +44,17 @@ module cal_ctrl #(
 
     assign reset_n = release_sync[1];
 
+    // clock gate
+    // The frozen trims need no clock, so the kit's latch-based gate stops gated_clk once done is
+    // high. Reset clears done and so starts it again, a whole low phase before reset_n can rise.
+    logic gated_clk;
+
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK(gated_clk),
+        .CLK(clk),
+        .GATE(!done)
+    );
+
     // sequence
     state_t state;
     logic [TIMER_WIDTH-1:0] timer;
@@ -56,7 +68,7 @@ module cal_ctrl #(
     // banked one edge later and read on the edge after. sample therefore counts the decisions read
     // on the third to the twelfth edge after a code changes, and decide takes the eleventh on the
     // thirteenth.
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
             state <= START;
             timer <= '0;
@@ -113,7 +125,7 @@ module cal_ctrl #(
     // cal falls half a cycle after the codes freeze, away from the edge on which the comparators
     // start to evaluate. The first code to use is registered three cycles after done, when the bus
     // has recovered from the preamp inputs moving back onto it.
-    always_ff @(negedge clk or negedge reset_n)
+    always_ff @(negedge gated_clk or negedge reset_n)
         if (!reset_n) cal <= 1'b0;
         else          cal <= busy;
 
@@ -127,7 +139,7 @@ module cal_ctrl #(
         // new trims still have a whole cycle to settle before the next decision.
         assign keep = votes > VOTES / 2 || (votes == VOTES / 2 && t[k]);
 
-        always_ff @(posedge clk or negedge reset_n)
+        always_ff @(posedge gated_clk or negedge reset_n)
             if (!reset_n) begin
                 votes <= '0;
                 code <= MID_CODE;

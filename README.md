@@ -35,7 +35,7 @@ a cycle later, so the output has two cycles of latency.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vin | input | 0.65 to 1.05 V, from a 200 ohm source |
-| vrefh, vrefl | input | ladder ends, 1.05 V and 0.65 V |
+| vrefh, vrefl | input | ladder ends, 1.05 V and 0.65 V; each carries about 2.8 mA of ladder current, the figures are for 1 ohm sources, and each ohm moves the end taps by about 2.8 mV |
 | clk | input | 500 MS/s, comparators evaluate while it is high |
 | cal | input | high shorts every preamp input to its own tap and adds the half step |
 | trim0..trim123 | input | slice k takes trim(4k−4) to trim(4k−1), LSB first (1000 is mid-code) |
@@ -62,7 +62,9 @@ the bit for six counted, or five counted and the last one high, so the trims sti
 edge with a whole cycle to settle. Counted in rising clock edges after rst_n rises, cal rises on the
 falling edge after edge 3, the four bits are decided on edges 20, 33, 46 and 59, cal falls on the
 falling edge after 59, done rises on edge 61 (the specification allows 64) and the first code to use
-is registered on edge 64. The bias settles
+is registered on edge 64. Once done is high, the kit's latch-based clock gate (sg13g2_lgcp_1) stops the
+clock of every register but the two of the reset synchroniser, so the frozen trims draw no clock power
+until the next reset clears done. The bias settles
 in up to 879 ns (ss_hot), so rst_n must stay low for at least 1 us after the supply is valid.
 
 A bench that instantiates the top must not name a node on its instance line like a .param of signoff's
@@ -85,15 +87,16 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Codes in order, slow sine over 160 cycles, tt | 0 errors, 32 codes | 0 | adc_sine, extracted slice, CI run of 3b5a1d2 |
 | Codes in order at ss_cold, ss_hot and ff_cold, trims 1000 | 0 errors, 32 codes at each | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 (CI now takes the row at every corner from adc_run, after calibration) |
 | Codes in order at 750 MS/s, tt (stretch) | 0 errors | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
-| Power at 500 MS/s, supply and ladder, tt | 11.17 mW with the bank and the cut clock buffer (11.73 mW before both, CI run of 3b5a1d2); 11.28 mW with the precharge edge restored (run of `.ci/run` on a clean clone of 3630683); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, extracted slice |
-| Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values); one slice alone on its tap; in the converter the thresholds sit 1.37 to 3.26 mV above their taps on average (adc_run, extracted slices, CI run of ea6859f; trim_errors) | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
+| Power at 500 MS/s, converter and controller, tt | 11.28 mW for the analog top from the supply and both ladder ends (run of `.ci/run` on a clean clone of 3630683; 11.17 mW with the cut clock buffer, 11.73 mW before the bank) and 0.064 mW for the controller after its search (development run of cal_power); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, whose post adds the controller's run, extracted slice |
+| Controller after its search, tt | 0.064 mW with its clock gated, 6.0 mW with every register clocked as before the gate | 0.2 mW | adc_ramp's post (project row controller_power): the RTL mapped by Yosys onto the kit's cells with a clock tree, development runs |
+| Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values); one slice alone on its tap. Against the source, the slices' kicks on the 200 ohm bus raise the calibrated thresholds by 4.6 to 5.8 mV at ss_hot (slices 16 and 2) and 8.2 mV at ff_cold (slice 2) (cal_match, extracted slice, development runs). adc_run's averages, 1.37 to 3.26 mV above the taps (CI run of ea6859f; trim_errors), are read on the bus at the clock pin's rising edge, where the kicks hold the bus below the source | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
 | Residual offset at most 2 mV (stretch) | 2.16 mV worst, missed (1.99 mV in the CI run of 8e968bb) | 2 mV | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Offset sigma before trim | 3.14, 3.04, 3.16 and 3.14 mV over both taps | printed | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Bias settled within 5 % after the supply ramp | 551, 771, 879 and 335 ns at tt, ss_cold, ss_hot and ff_cold | 1000 ns | bias_start, schematic bias with the converter's vbias load |
 | Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI runs of 2bd5e82 and 00c5a4e, and with the bank the runs of `.ci/run` on clean clones of f1d4abf and 3630683 |
 | Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI runs of 2bd5e82 and 00c5a4e, and with the bank the runs of f1d4abf and 3630683 |
 | Controller bench, reset test | 0 failures, 0 unknown outputs, every code 0 to 15 frozen | 0 | cal_rtl (RTL, Icarus) |
-| Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.10 ns, hold slack 0.09 ns, 0 routing violations, with the banked t's input delay at 0 to 0.8 ns | at least 0, 0 | cal_flow (OpenROAD flow, development run) |
+| Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.04 ns, hold slack 0.05 ns, 0 routing violations, with the banked t's input delay at 0 to 0.8 ns and the clock gate (0.10 and 0.09 ns before the gate) | at least 0, 0 | cal_flow (OpenROAD flow, development run) |
 | DNL and INL after calibration | 0.36 and 0.34 LSB at tt, 0.29 and 0.28 at ss_cold, 0.35 and 0.35 at ss_hot, 0.37 and 0.34 at ff_cold | 0.6 and 0.5 LSB | model, CI runs of 3b5a1d2, 2bd5e82 and 00c5a4e (same figures) |
 | SNDR, 249.9 MHz sine at 500 MS/s | 29.16, 28.88, 28.34 and 29.48 dB (27.81 dB at ss_hot before its aperture and feedthrough terms came from the transient benches) | 28 dB | model, CI run of 00c5a4e |
 | Transistor converter against the model, 246.9 MHz sine, 81 samples, tt | 32 codes differ, each by one code, against 10.1 expected from the model's noise and metastability | printed | make nyquist (adc_run's converter and controller, extracted slices, seed 7) and model.compare, development run |
@@ -106,9 +109,9 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Delay spread over the taps | 9.4, 13.7 (missed), 13.7 (missed) and 6.9 ps | 10 ps | slice_delay bench at 250 MHz, extracted slice, run of 3b40c79; the project row delay_spread now takes the model bench's run of the same deck at 249.9 MHz (9.45 ps at tt, development run) |
 | Bus bandwidth | 386, 398, 373 and 385 MHz (missed at each) | 530 MHz | slice_delay bench, extracted slice, run of 3b40c79; the project row bus_bandwidth now takes the model bench's run of the same deck (386.5 MHz at tt, development run) |
 | Tap feedthrough at the clock edges | 2.30, 2.35, 2.53 and 2.15 mV (missed at each) | 2 mV | feedthrough (project row), extracted slice |
-| Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average, from the 31 slices' kickback on the 200 ohm bus (cal_match) | 0 slices | adc_run (project row), CI runs of 2bd5e82 and 00c5a4e (same figures) |
-| Thresholds off their taps after calibration, with the bank and the cut clock buffer | 0, 2, 4 and 2 slices (6.73 mV worst at ss_cold, 7.38 mV at ss_hot, 6.40 mV at ff_cold), thresholds 1.36, 3.25, 4.15 and 2.23 mV above their taps on average; worse than before at ss_cold and ss_hot. adc_run at ss_hot with the first buffer's spine stages gave 1 slice and +3.32 mV, so the cut spine causes it; a spine resized for its rising edge alone still gave 4 slices (development runs, design notes) | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of f1d4abf |
-| Thresholds off their taps after calibration, with the bank and the precharge edge restored | 1, 0, 0 and 2 slices (slice 1 at tt 6.40 mV, slices 1 and 2 at ff_cold 6.57 and 7.03 mV, against 6.23 mV), thresholds 1.61, 1.72, 2.58 and 2.39 mV above their taps on average: better than before the bank at ss_hot, as before at ss_cold and ff_cold, one slice worse at tt | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of 3630683 |
+| Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average as read on the bus at the clock pin's edge, from the 31 slices' kickback on the 200 ohm bus (cal_match; against the source, see the residual row) | 0 slices | adc_run (project row), CI runs of 2bd5e82 and 00c5a4e (same figures) |
+| Thresholds off their taps after calibration, with the bank and the cut clock buffer | 0, 2, 4 and 2 slices (6.73 mV worst at ss_cold, 7.38 mV at ss_hot, 6.40 mV at ff_cold), thresholds 1.36, 3.25, 4.15 and 2.23 mV above their taps on average, read on the bus; worse than before at ss_cold and ss_hot. adc_run at ss_hot with the first buffer's spine stages gave 1 slice and +3.32 mV, so the cut spine causes it; a spine resized for its rising edge alone still gave 4 slices (development runs, design notes) | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of f1d4abf |
+| Thresholds off their taps after calibration, with the bank and the precharge edge restored | 1, 0, 0 and 2 slices (slice 1 at tt 6.40 mV, slices 1 and 2 at ff_cold 6.57 and 7.03 mV, against 6.23 mV), thresholds 1.61, 1.72, 2.58 and 2.39 mV above their taps on average, read on the bus: better than before the bank at ss_hot, as before at ss_cold and ff_cold, one slice worse at tt | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of 3630683 |
 | Reset 1 us after a supply ramp, ss_hot | the two slices froze codes 7 and 5, as with the bias settled first | equal codes | make reset-after-bias (development run before the bank, extracted slices; not rerun since the bench put a bank flip-flop behind each slice) |
 | Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml |
 | Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b; keep rule of the search inverted caught by cal_bench (248 failures, development run); one ladder segment at half width, aimed at dnl | | signoff faults |
@@ -138,7 +141,7 @@ Run the tests:
 Other targets: `make sine`, `make slices` (offset search, 16 mismatch samples at both end taps),
 `make run` (reset, calibration by the controller through d_cosim, then the ramp), `make late` (one
 slice's decisions close to its threshold through the bank, encoder and register, at the taps in TAPS), `make power` (power by
-block at tt), `make clock` (the clock buffer with its loads), `make cal` (the
+block at tt, and the controller's after its search), `make clock` (the clock buffer with its loads), `make cal` (the
 controller's Icarus bench), `make flow` (the controller through the OpenROAD flow), `make model` and
 `make agreement` (the error and noise model and its agreement with calibrated slices),
 `make reset-after-bias` (supply ramp, rst_n 1 us later, ss_hot), `make cal-match` (slices 2 and 16 at
