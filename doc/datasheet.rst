@@ -108,23 +108,23 @@ Figure                                           tt / ss_cold / ss_hot / ff_cold
 Codes in order, 128-cycle ramp, trims 1000       0 / 0 / 0 / 0 errors, 32 codes              0           adc_ramp, extracted, CI run of 3b5a1d2
 Codes in order, 750 MS/s (stretch)               0 errors at tt                              0           adc_ramp, extracted, CI of 8e968bb
 Codes in order, slow sine, trims 1000            0 errors at tt                              0           adc_sine, extracted, CI run of 3b5a1d2
-Codes in order after calibration                 0 / 0 / 0 / 0 errors, 32 codes              0           adc_run, extracted, CI run of 00c5a4e
-Calibration cycles                               61 / 61 / 61 / 61                           64          adc_run, extracted, CI run of 00c5a4e
+Codes in order after calibration                 0 / 0 / 0 / 0 errors, 32 codes              0           adc_run, extracted, CI-like 714c85c
+Calibration cycles                               61 / 61 / 61 / 61                           64          adc_run, extracted, CI-like 714c85c
 Thresholds off their taps after calibration      0 / 0 / 1 / 2 slices (missed)               0 slices    adc_run, extracted, CI run of 00c5a4e
   with the bank and the cut clock buffer         0 / 2 / 4 / 2 slices (missed)               0 slices    adc_run, extracted, CI-like f1d4abf
-  with the precharge edge restored               1 / 0 / 0 / 2 slices (missed)               0 slices    adc_run, extracted, CI-like 3630683
+  with the precharge edge restored               1 / 0 / 0 / 2 slices (missed)               0 slices    adc_run, extracted, CI-like 3630683 and 714c85c
 Residual offset after the search                 2.16 / 1.36 / 2.02 / 2.02 mV                3 mV        slice_trim, extracted, CI run of 3b5a1d2
 Offset sigma before the search                   3.14 / 3.04 / 3.16 / 3.14 mV                printed     slice_trim, extracted, CI run of 3b5a1d2
 DNL after calibration                            0.36 / 0.29 / 0.35 / 0.37 LSB               0.6 LSB     model, CI run of 3b5a1d2
 INL after calibration                            0.34 / 0.28 / 0.35 / 0.34 LSB               0.5 LSB     model, CI run of 3b5a1d2
 SNDR, 249.9 MHz sine                             29.16 / 28.88 / 28.34 / 29.48 dB            28 dB       model, CI run of 00c5a4e
 Model against calibrated slices                  0.038 / 0.038 / 0.053 / 0.023 LSB           0.25 LSB    model_vs_slices, extracted, CI 2bd5e82
-Power, 500 MS/s, converter and controller        11.28 + 0.064 mW at tt                      12 mW (tt)  adc_ramp, extracted, CI-like 3630683; controller in development runs
-Controller after its search                      0.064 mW at tt                              0.2 mW      adc_ramp's post, kit cells, development run
+Power, 500 MS/s, converter and controller        11.34 mW at tt                              12 mW (tt)  adc_ramp and its post, extracted, CI-like 714c85c
+Controller after its search                      0.064 mW at tt                              0.2 mW      adc_ramp's post, kit cells, CI-like 714c85c
 Bias settling after the supply ramp              551 / 771 / 879 / 335 ns                    1000 ns     bias_start, schematic
 Comparator noise, input-referred (estimate)      0.32 / 0.32 / 0.38 / 0.29 mV rms            none        .noise in the model bench, CI 2bd5e82
 Latch time constant                              39.8 / 95.0 / 73.6 / 24.2 ps                40 ps       latch_tau, extracted, CI of 8e968bb
-Controller setup and hold slack, 2 ns            0.04 and 0.05 ns, 0 routing violations      0           cal_flow, routed, slow and fast Liberty
+Controller setup and hold slack, 2 ns            0.04 and 0.05 ns, 0 routing violations      0           cal_flow, routed, slow and fast Liberty, CI-like 714c85c
 Late decisions, codes other than old and new     0 / 0 / 0 / 0                               0           late_decision, extracted, development runs
 ===============================================  ==========================================  ==========  =====================================
 
@@ -204,29 +204,31 @@ above their taps on the ramp").
 Power
 -----
 
-The analog top draws 11.28 mW at tt and 500 MS/s from the supply and both ladder ends together, with
-the thermometer bank in and the clock buffer's precharge edge restored (adc_ramp at tt, extracted
-slice, run of ``.ci/run`` on a clean clone of 3630683); 11.17 mW with the cut clock buffer (run of
-f1d4abf). Before the bank and the cut it drew 11.73 mW at tt, and 9.01, 9.85 and 14.26 mW at ss_cold,
+The converter draws 11.34 mW at tt and 500 MS/s, of which the analog top takes 11.28 mW from the
+supply and both ladder ends together and the calibration controller 0.064 mW after its search
+(adc_ramp at tt with its post, extracted slice, run of ``.ci/run`` on a clean clone of 714c85c). The
+analog top gave the same 11.28 mW in the run of 3630683, and 11.17 mW with the cut clock buffer (run
+of f1d4abf). Before the bank and the cut it drew 11.73 mW at tt, and 9.01, 9.85 and 14.26 mW at ss_cold,
 ss_hot and ff_cold (adc_ramp, CI run of commit 3b5a1d2). The lock states power at tt only, so the
 other corners were not run again.
 
-The calibration controller draws 0.064 mW after its search (``appdrop/cal_power.py``, development
-run), which adc_ramp's post adds to the analog top's figure for the power row. The bench maps
-``rtl/cal_ctrl.sv`` with Yosys onto the kit's typical Liberty (267 flip-flops and about 820 gates), gives
-each clock net a tree of sg13g2_buf_16 leaves of at most eight sinks as the flow's tree has, and
-drives it from the converter clock through 50 ohm and an sg13g2_buf_8. It runs the search in Icarus on
+adc_ramp's post adds the controller's figure (``appdrop/cal_power.py``) to the analog top's for the
+power row. The bench maps ``rtl/cal_ctrl.sv`` with Yosys onto the kit's typical Liberty (267
+flip-flops and about 820 gates), gives each clock net a tree of sg13g2_buf_16 leaves of at most eight
+sinks as the flow's tree has, and drives it from the converter clock through 50 ohm and an
+sg13g2_buf_8. It runs the search in Icarus on
 the mapped netlist and then four cycles at 500 MHz with t walking one level a cycle on the kit's
 transistors. The cells on a net that moves run a transient, and the others sit at their operating
 point with their inputs held at their logic levels. With its clock gated, 19 cells move: the root
 buffer, the clock gate, the synchroniser's two flip-flops and three gates behind each of the five t
 inputs that change in the window. With every register clocked, as before the gate, the same bench
-gives 6.0 mW (323 cells move).
+gives 6.0 mW (323 cells move, development run).
 
 The breakdown below comes from ``make power`` (``appdrop/power_breakdown.py``), which runs a copy of
 the top whose blocks each draw through their own 0 V source over a 32-cycle ramp at tt with trims at
-1000 (development run, extracted slice, with the present clock buffer). The two runs average
-different ramps (32 and 128 cycles).
+1000 (development run, extracted slice, with the present clock buffer), and then the controller's
+bench, whose line comes from the run of 714c85c. The two runs of the analog top average different
+ramps (32 and 128 cycles).
 
 =====================================  ======
 Block                                  mW

@@ -87,16 +87,16 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Codes in order, slow sine over 160 cycles, tt | 0 errors, 32 codes | 0 | adc_sine, extracted slice, CI run of 3b5a1d2 |
 | Codes in order at ss_cold, ss_hot and ff_cold, trims 1000 | 0 errors, 32 codes at each | 0 | adc_ramp, extracted slice, CI run of 3b5a1d2 (CI now takes the row at every corner from adc_run, after calibration) |
 | Codes in order at 750 MS/s, tt (stretch) | 0 errors | 0 | adc_ramp at fclk = 750 MHz, extracted slice |
-| Power at 500 MS/s, converter and controller, tt | 11.28 mW for the analog top from the supply and both ladder ends (run of `.ci/run` on a clean clone of 3630683; 11.17 mW with the cut clock buffer, 11.73 mW before the bank) and 0.064 mW for the controller after its search (development run of cal_power); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, whose post adds the controller's run, extracted slice |
-| Controller after its search, tt | 0.064 mW with its clock gated, 6.0 mW with every register clocked as before the gate | 0.2 mW | adc_ramp's post (project row controller_power): the RTL mapped by Yosys onto the kit's cells with a clock tree, development runs |
+| Power at 500 MS/s, converter and controller, tt | 11.34 mW: 11.28 mW for the analog top from the supply and both ladder ends and 0.064 mW for the controller after its search (run of `.ci/run` on a clean clone of 714c85c; the analog top gave 11.28 mW in the run of 3630683, 11.17 mW with the cut clock buffer and 11.73 mW before the bank); breakdown in doc/datasheet.rst | 12 mW (aim 10.8) | adc_ramp, whose post adds the controller's run, extracted slice |
+| Controller after its search, tt | 0.064 mW with its clock gated (run of `.ci/run` on a clean clone of 714c85c), 6.0 mW with every register clocked as before the gate (development run) | 0.2 mW | adc_ramp's post (project row controller_power): the RTL mapped by Yosys onto the kit's cells with a clock tree |
 | Residual offset after the search, 16 samples, both end taps | 2.16 mV at tt, 1.36 mV at ss_cold, 2.02 mV at ss_hot, 2.02 mV at ff_cold (128 values); one slice alone on its tap. Against the source, the slices' kicks on the 200 ohm bus raise the calibrated thresholds by 4.6 to 5.8 mV at ss_hot (slices 16 and 2) and 8.2 mV at ff_cold (slice 2) (cal_match, extracted slice, development runs). adc_run's averages, 1.37 to 3.26 mV above the taps (CI run of ea6859f; trim_errors), are read on the bus at the clock pin's rising edge, where the kicks hold the bus below the source | 3 mV | slice_trim, extracted slice, CI run of 3b5a1d2 (windowed bisection) |
 | Residual offset at most 2 mV (stretch) | 2.16 mV worst, missed (1.99 mV in the CI run of 8e968bb) | 2 mV | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Offset sigma before trim | 3.14, 3.04, 3.16 and 3.14 mV over both taps | printed | slice_trim, extracted slice, CI run of 3b5a1d2 |
 | Bias settled within 5 % after the supply ramp | 551, 771, 879 and 335 ns at tt, ss_cold, ss_hot and ff_cold | 1000 ns | bias_start, schematic bias with the converter's vbias load |
-| Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI runs of 2bd5e82 and 00c5a4e, and with the bank the runs of `.ci/run` on clean clones of f1d4abf and 3630683 |
-| Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI runs of 2bd5e82 and 00c5a4e, and with the bank the runs of f1d4abf and 3630683 |
+| Calibration done after reset release | 61 cycles in RTL and on the converter at every corner | 64 cycles | cal_rtl; adc_run, extracted slices, CI runs of 2bd5e82 and 00c5a4e, and with the bank the runs of `.ci/run` on clean clones of f1d4abf, 3630683 and 714c85c (the last with the controller's clock gate) |
+| Codes in order on the ramp after calibration, every corner | 0 errors, 32 codes at each | 0 | adc_run, extracted slices, controller through d_cosim, CI runs of 2bd5e82 and 00c5a4e, and with the bank the runs of f1d4abf, 3630683 and 714c85c |
 | Controller bench, reset test | 0 failures, 0 unknown outputs, every code 0 to 15 frozen | 0 | cal_rtl (RTL, Icarus) |
-| Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.04 ns, hold slack 0.05 ns, 0 routing violations, with the banked t's input delay at 0 to 0.8 ns and the clock gate (0.10 and 0.09 ns before the gate) | at least 0, 0 | cal_flow (OpenROAD flow, development run) |
+| Routed controller at 2 ns, slow and fast corners, 5 % derate | setup slack 0.04 ns, hold slack 0.05 ns, 0 routing violations, with the banked t's input delay at 0 to 0.8 ns and the clock gate (0.10 and 0.09 ns before the gate) | at least 0, 0 | cal_flow (OpenROAD flow, run of `.ci/run` on a clean clone of 714c85c) |
 | DNL and INL after calibration | 0.36 and 0.34 LSB at tt, 0.29 and 0.28 at ss_cold, 0.35 and 0.35 at ss_hot, 0.37 and 0.34 at ff_cold | 0.6 and 0.5 LSB | model, CI runs of 3b5a1d2, 2bd5e82 and 00c5a4e (same figures) |
 | SNDR, 249.9 MHz sine at 500 MS/s | 29.16, 28.88, 28.34 and 29.48 dB (27.81 dB at ss_hot before its aperture and feedthrough terms came from the transient benches) | 28 dB | model, CI run of 00c5a4e |
 | Transistor converter against the model, 246.9 MHz sine, 81 samples, tt | 32 codes differ, each by one code, against 10.1 expected from the model's noise and metastability | printed | make nyquist (adc_run's converter and controller, extracted slices, seed 7) and model.compare, development run |
@@ -111,7 +111,7 @@ this commit had not ended when this text was written. doc/datasheet.rst gives th
 | Tap feedthrough at the clock edges | 2.30, 2.35, 2.53 and 2.15 mV (missed at each) | 2 mV | feedthrough (project row), extracted slice |
 | Thresholds off their taps after calibration | 0, 0, 1 and 2 slices at tt, ss_cold, ss_hot and ff_cold (missed at ss_hot and ff_cold: 6.48 and 6.71 mV worst against 6.23 mV); thresholds 1.4 to 3.3 mV above their taps on average as read on the bus at the clock pin's edge, from the 31 slices' kickback on the 200 ohm bus (cal_match; against the source, see the residual row) | 0 slices | adc_run (project row), CI runs of 2bd5e82 and 00c5a4e (same figures) |
 | Thresholds off their taps after calibration, with the bank and the cut clock buffer | 0, 2, 4 and 2 slices (6.73 mV worst at ss_cold, 7.38 mV at ss_hot, 6.40 mV at ff_cold), thresholds 1.36, 3.25, 4.15 and 2.23 mV above their taps on average, read on the bus; worse than before at ss_cold and ss_hot. adc_run at ss_hot with the first buffer's spine stages gave 1 slice and +3.32 mV, so the cut spine causes it; a spine resized for its rising edge alone still gave 4 slices (development runs, design notes) | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of f1d4abf |
-| Thresholds off their taps after calibration, with the bank and the precharge edge restored | 1, 0, 0 and 2 slices (slice 1 at tt 6.40 mV, slices 1 and 2 at ff_cold 6.57 and 7.03 mV, against 6.23 mV), thresholds 1.61, 1.72, 2.58 and 2.39 mV above their taps on average, read on the bus: better than before the bank at ss_hot, as before at ss_cold and ff_cold, one slice worse at tt | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of 3630683 |
+| Thresholds off their taps after calibration, with the bank and the precharge edge restored | 1, 0, 0 and 2 slices (slice 1 at tt 6.40 mV, slices 1 and 2 at ff_cold 6.57 and 7.03 mV, against 6.23 mV), thresholds 1.61, 1.72, 2.58 and 2.39 mV above their taps on average, read on the bus: better than before the bank at ss_hot, as before at ss_cold and ff_cold, one slice worse at tt; the same figures with the controller's clock gated (run of 714c85c) | 0 slices | adc_run (project row), extracted slices, run of `.ci/run` on a clean clone of 3630683 |
 | Reset 1 us after a supply ramp, ss_hot | the two slices froze codes 7 and 5, as with the bias settled first | equal codes | make reset-after-bias (development run before the bank, extracted slices; not rerun since the bench put a bank flip-flop behind each slice) |
 | Drawn slice: DRC, LVS, decisions at tt | 0 errors, match, 0 wrong decisions | 0 | signoff/slice.toml |
 | Planted faults | bias start-up node caught by bias_startup; trim cap spacing caught by drc:slice/MIM.b; keep rule of the search inverted caught by cal_bench (248 failures, development run); one ladder segment at half width, aimed at dnl | | signoff faults |
@@ -201,9 +201,9 @@ the wall time of each run folder. The figures before the thermometer bank are fr
 
 | Bench | A run | Runs |
 |---|---|---|
-| adc_ramp | 35 min of wall time at tt; at 750 MS/s it started 65 minutes in and ran past 100 minutes | 2 (tt at 500 and 750 MS/s) |
+| adc_ramp | 35 min of wall time at tt; at 750 MS/s it started 65 minutes in and ran past 100 minutes. In the run of 714c85c, 40 and 30 min, the second starting 58 minutes in, and the controller's run in each post about a minute | 2 (tt at 500 and 750 MS/s) |
 | adc_sine | 46 min of wall time | 1 |
-| adc_run | 82, 74, 70 and 83 min of ngspice CPU at tt, ss_cold, ss_hot and ff_cold (46, 43, 39 and 48 before the bank), 72 to 92 min of wall time | 4 |
+| adc_run | 82, 74, 70 and 83 min of ngspice CPU at tt, ss_cold, ss_hot and ff_cold (46, 43, 39 and 48 before the bank), 72 to 92 min of wall time; 72, 66, 63 and 73 min of CPU in the run of 714c85c | 4 |
 | slice_trim | 1.0 to 2.0 min a sample, about 85 s in most; the 128 samples took two to four cores for the first 67 minutes, about 180 minutes of one core in all | 128 |
 | model | 14.4 to 17.7 min of its workers' CPU, 10.6 to 13.0 min of wall time; the feedthrough, delay_spread and bus_bandwidth rows take their figures from this run | 4, and 4 for its planted fault |
 | model_vs_slices | 27.3 to 29.4 min of its workers' CPU, 22 to 23 min of wall time | 4 |
@@ -218,7 +218,11 @@ adc_run; design notes, "Where CI's time goes, and what was cut"), so the total o
 950 minutes of one core, sets CI's time more than any one run. slice_trim and model_vs_slices, the
 lone-slice benches at reltol 1e-4, take about 300 of them, the four calibrated converter runs about
 310, and the model with its planted fault about 130. This run's spec stage took 6,597 s and the whole
-run 7,586 s (126 minutes), SIGNOFF OPEN for the converter, with its planted faults taking 932 s after the spec stage, and SIGNOFF PASS for the drawn slice; CI is about four times the 30 minutes that the specification aims at, and over
-both the 100 minutes that CI may take and its 120-minute limit (`ci_wall_time` in signoff/pending). The next cuts
+run 7,586 s (126 minutes), SIGNOFF OPEN for the converter, with its planted faults taking 932 s after the spec stage, and SIGNOFF PASS for the drawn slice.
+The run of `.ci/run` on a clean clone of 714c85c (empty HOME, eight cores, a development ramp at tt
+sharing the machine for its first 35 minutes) took 5,554 s for its spec stage, 620 s for the planted
+faults and 6,232 s (104 minutes) in all, with the same verdicts. CI is about three and a half times the
+30 minutes that the specification aims at, under its 120-minute limit and over the 100 minutes that
+it may take (`ci_wall_time` in signoff/pending). The next cuts
 are in the lone-slice benches: their 33 and 15 transients a sample at reltol 1e-4 were last timed
 alone at 36 to 60 s a sample, and under full load they take about 85 s.
