@@ -161,7 +161,7 @@ the crossings of the operating ranges), `make signoff` (the whole sign-off run).
 |---|---|
 | cells | one SPICE subcircuit a block, with the reason for each size |
 | benches | ngspice decks: converter, slice, input network, latch, late-decision, clock-buffer and bias benches; the controller's Icarus bench (benches/cal_rtl) |
-| appdrop | Python: code measurement, the slice offset search through libngspice, the calibrated converter bench, the controller's bench and flow runners, ngspice helpers |
+| appdrop | Python: code measurement, the slice offset search through libngspice, the calibrated converter bench, the controller's bench, flow and power runners, ngspice helpers |
 | rtl | the calibration controller and its d_cosim wrapper |
 | flow | the controller's configuration for the OpenROAD flow |
 | model | the error and noise model, its agreement bench and its plots |
