@@ -580,4 +580,4 @@ to the input network and the comparator noise and stay open in ``signoff/pending
    * - 56
      - Every controller register stayed clocked after done: 6.0 mW at tt, about 17 mW with the top.
      - A kit clock gate stops them once done rises.
-     - adc_ramp's post, rows ``controller_power`` and ``power``: 0.064 mW (development run).
+     - adc_ramp's post, rows ``controller_power`` and ``power``: 0.064 mW (run of 714c85c).
