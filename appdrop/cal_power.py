@@ -9,14 +9,13 @@ import sys
 from pathlib import Path
 
 from appdrop import cal_rtl
-from appdrop.ngspice import SimulationError, pdk_root, run
+from appdrop.ngspice import CORNERS, SimulationError, header, pdk_root, run
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "cal_ctrl.sv"
 CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = f"{CELLS}/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SPICE = f"{CELLS}/spice/sg13g2_stdcell.spice"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 # the platform's cells that the flow keeps out of its own mapping
 DONT_USE = ("sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2", "sg13g2_dlygate4sd3_1")
@@ -273,17 +272,6 @@ def gate_level_run(folder, nets, period):
     return levels, changed
 
 
-def header(corner):
-    models = pdk_root() / MODELS
-    return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ])
-
-
 def split(cells, changed):
     """Cells with a pin on a changing net, and the rest."""
     moving = [cell for cell in cells if any(net in changed for net in cell[2].values())]
@@ -333,15 +321,15 @@ def flop_nodesets(cells, levels, vdd):
 
 def still_deck(cells, outputs, order, changed, levels, kit_spice_path, corner):
     """Cells whose nets all hold, at their operating point."""
-    lines = cell_lines(cells, outputs, order, changed)
+    vdd = CORNERS[corner][1]
     return "\n".join([
         "* controller cells whose nets all hold, at their operating point",
         header(corner),
         f".include {kit_spice_path}",
-        f"vsupply supply 0 {corner['vdd']}",
-        *held_sources(cells, outputs, changed, levels, corner["vdd"]),
-        *lines,
-        *flop_nodesets(cells, levels, corner["vdd"]),
+        f"vsupply supply 0 {vdd}",
+        *held_sources(cells, outputs, changed, levels, vdd),
+        *cell_lines(cells, outputs, order, changed),
+        *flop_nodesets(cells, levels, vdd),
         ".options klu reltol=1e-3",
         ".control",
         "set num_threads=1",
@@ -356,7 +344,7 @@ def still_deck(cells, outputs, order, changed, levels, kit_spice_path, corner):
 
 def moving_deck(cells, outputs, order, changed, levels, carries, kit_spice_path, corner, period):
     """The cells on a changing net, through the window, with the clock and t."""
-    vdd = corner["vdd"]
+    vdd = CORNERS[corner][1]
     origin = start_time(period)
     first_cycle = round(origin / period - 0.25) - 1
     end = (LEAD_CYCLES + WINDOW_CYCLES) * period
@@ -406,12 +394,10 @@ def moving_deck(cells, outputs, order, changed, levels, carries, kit_spice_path,
 
 def corner_from_environment():
     """The signoff corner that the run belongs to, or tt."""
-    try:
-        return {"name": os.environ.get("SIGNOFF_CORNER", "tt"), "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
-                "vdd": float(os.environ.get("SIGNOFF_VDD", "1.2")), "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
-                "res": os.environ.get("SIGNOFF_RES") or "typ", "cap": os.environ.get("SIGNOFF_CAP") or "typ"}
-    except ValueError as error:
-        raise PowerError(f"corner: {error}") from None
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner not in CORNERS:
+        raise PowerError(f"corner {corner} is not one of {', '.join(CORNERS)}")
+    return corner
 
 
 def simulated(text, folder, name, wanted):

@@ -8,7 +8,7 @@ from appdrop import cal_power as cp
 from appdrop.cal_power import PowerError
 
 PERIOD = 2e-9
-CORNER = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ"}
+CORNER = "tt"
 
 
 @pytest.fixture(scope="module")
